@@ -1,0 +1,338 @@
+GAMET read: trim in the loop, then both data under ripple at eight phases
+* ---------------------------------------------------------------------------
+* read.sp  read margin, access and trim balance of one die
+* ---------------------------------------------------------------------------
+
+.include $ROOT/macro/gamet_bitline.spice
+.include $ROOT/macro/gamet_column.spice
+.include $ROOT/macro/gamet_group.spice
+.include $ROOT/macro/gamet_macro.spice
+.include $ROOT/build/stimulus/read_ripple.inc
+
+* ---------------------------------------------------------------------------
+* supply with ripple in series through 1 ohm
+* ---------------------------------------------------------------------------
+VSUPPLY vdd_source 0 {vdd}
+RSUPPLY vdd_rippled VDD 1
+
+VCLK clk_source 0 PULSE(0 {vdd} 19.9n 0.2n 0.2n 19.8n 40n)
+RCLK clk_source CLK 100
+
+* ---------------------------------------------------------------------------
+* sequencer and trim logic in Icarus
+* ---------------------------------------------------------------------------
+ACLOCK [CLK DOUT3 DOUT2 DOUT1 DOUT0] [d_clk d_dout3 d_dout2 d_dout1 d_dout0] sense_pins
+.model sense_pins adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+
+ASEQ [d_clk d_dout3 d_dout2 d_dout1 d_dout0]
++ [d_we d_re d_a3 d_a2 d_a1 d_a0 d_cs1 d_cs0 d_trim3 d_trim2
++ d_trim1 d_trim0 d_din15 d_din14 d_din13 d_din12 d_din11 d_din10 d_din9 d_din8
++ d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0 d_done d_fail
++ d_miss d_force d_code3_7 d_code3_6 d_code3_5 d_code3_4 d_code3_3 d_code3_2 d_code3_1 d_code3_0
++ d_code2_7 d_code2_6 d_code2_5 d_code2_4 d_code2_3 d_code2_2 d_code2_1 d_code2_0 d_code1_7 d_code1_6
++ d_code1_5 d_code1_4 d_code1_3 d_code1_2 d_code1_1 d_code1_0 d_code0_7 d_code0_6 d_code0_5 d_code0_4
++ d_code0_3 d_code0_2 d_code0_1 d_code0_0] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gamet_read_seq.vvp"]
+
+ADRIVE [d_we d_re d_a3 d_a2 d_a1 d_a0 d_cs1 d_cs0 d_trim3 d_trim2
++ d_trim1 d_trim0 d_din15 d_din14 d_din13 d_din12 d_din11 d_din10 d_din9 d_din8
++ d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0 d_done d_fail
++ d_miss d_force d_code3_7 d_code3_6 d_code3_5 d_code3_4 d_code3_3 d_code3_2 d_code3_1 d_code3_0
++ d_code2_7 d_code2_6 d_code2_5 d_code2_4 d_code2_3 d_code2_2 d_code2_1 d_code2_0 d_code1_7 d_code1_6
++ d_code1_5 d_code1_4 d_code1_3 d_code1_2 d_code1_1 d_code1_0 d_code0_7 d_code0_6 d_code0_5 d_code0_4
++ d_code0_3 d_code0_2 d_code0_1 d_code0_0]
++ [s_we s_re s_a3 s_a2 s_a1 s_a0 s_cs1 s_cs0 s_trim3 s_trim2
++ s_trim1 s_trim0 s_din15 s_din14 s_din13 s_din12 s_din11 s_din10 s_din9 s_din8
++ s_din7 s_din6 s_din5 s_din4 s_din3 s_din2 s_din1 s_din0 s_done s_fail
++ s_miss s_force s_code3_7 s_code3_6 s_code3_5 s_code3_4 s_code3_3 s_code3_2 s_code3_1 s_code3_0
++ s_code2_7 s_code2_6 s_code2_5 s_code2_4 s_code2_3 s_code2_2 s_code2_1 s_code2_0 s_code1_7 s_code1_6
++ s_code1_5 s_code1_4 s_code1_3 s_code1_2 s_code1_1 s_code1_0 s_code0_7 s_code0_6 s_code0_5 s_code0_4
++ s_code0_3 s_code0_2 s_code0_1 s_code0_0] drive_pins
+.model drive_pins dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+
+* standby is held low
+VSTBY STBY 0 0
+
+* pins through 100 ohm
+RWE     s_we      WE     100
+RRE     s_re      RE     100
+RA3     s_a3      A3     100
+RA2     s_a2      A2     100
+RA1     s_a1      A1     100
+RA0     s_a0      A0     100
+RCS1    s_cs1     CS1    100
+RCS0    s_cs0     CS0    100
+RTRIM3  s_trim3   TRIM3  100
+RTRIM2  s_trim2   TRIM2  100
+RTRIM1  s_trim1   TRIM1  100
+RTRIM0  s_trim0   TRIM0  100
+RDIN15  s_din15   DIN15  100
+RDIN14  s_din14   DIN14  100
+RDIN13  s_din13   DIN13  100
+RDIN12  s_din12   DIN12  100
+RDIN11  s_din11   DIN11  100
+RDIN10  s_din10   DIN10  100
+RDIN9   s_din9    DIN9   100
+RDIN8   s_din8    DIN8   100
+RDIN7   s_din7    DIN7   100
+RDIN6   s_din6    DIN6   100
+RDIN5   s_din5    DIN5   100
+RDIN4   s_din4    DIN4   100
+RDIN3   s_din3    DIN3   100
+RDIN2   s_din2    DIN2   100
+RDIN1   s_din1    DIN1   100
+RDIN0   s_din0    DIN0   100
+
+* ---------------------------------------------------------------------------
+* offset forcing, bench only
+* ---------------------------------------------------------------------------
+* While the sequencer bisects the offsets, the column-0 bit line of each
+* group is held at REF plus the group's code in steps of 1 mV during the
+* precharge phase, and floats from the rising edge of PRE_B as a stored 0
+* does, so the sense input sees its mux switch and 30 fF line as in a read.
+BFORCE0 force0 0 V = v(xm.ref) + 1m*(1*u(v(s_code0_0)-{vdd/2}) + 2*u(v(s_code0_1)-{vdd/2}) + 4*u(v(s_code0_2)-{vdd/2}) + 8*u(v(s_code0_3)-{vdd/2}) + 16*u(v(s_code0_4)-{vdd/2}) + 32*u(v(s_code0_5)-{vdd/2}) + 64*u(v(s_code0_6)-{vdd/2}) + 128*u(v(s_code0_7)-{vdd/2}) - 128)
+BFORCE1 force1 0 V = v(xm.ref) + 1m*(1*u(v(s_code1_0)-{vdd/2}) + 2*u(v(s_code1_1)-{vdd/2}) + 4*u(v(s_code1_2)-{vdd/2}) + 8*u(v(s_code1_3)-{vdd/2}) + 16*u(v(s_code1_4)-{vdd/2}) + 32*u(v(s_code1_5)-{vdd/2}) + 64*u(v(s_code1_6)-{vdd/2}) + 128*u(v(s_code1_7)-{vdd/2}) - 128)
+BFORCE2 force2 0 V = v(xm.ref) + 1m*(1*u(v(s_code2_0)-{vdd/2}) + 2*u(v(s_code2_1)-{vdd/2}) + 4*u(v(s_code2_2)-{vdd/2}) + 8*u(v(s_code2_3)-{vdd/2}) + 16*u(v(s_code2_4)-{vdd/2}) + 32*u(v(s_code2_5)-{vdd/2}) + 64*u(v(s_code2_6)-{vdd/2}) + 128*u(v(s_code2_7)-{vdd/2}) - 128)
+BFORCE3 force3 0 V = v(xm.ref) + 1m*(1*u(v(s_code3_0)-{vdd/2}) + 2*u(v(s_code3_1)-{vdd/2}) + 4*u(v(s_code3_2)-{vdd/2}) + 8*u(v(s_code3_3)-{vdd/2}) + 16*u(v(s_code3_4)-{vdd/2}) + 32*u(v(s_code3_5)-{vdd/2}) + 64*u(v(s_code3_6)-{vdd/2}) + 128*u(v(s_code3_7)-{vdd/2}) - 128)
+BHOLD hold 0 V = v(s_force) * (1 - u(v(xm.pre_b) - {vdd/2}))
+SFORCE0 force0 xm.rbl0 hold 0 force_switch
+SFORCE1 force1 xm.rbl4 hold 0 force_switch
+SFORCE2 force2 xm.rbl8 hold 0 force_switch
+SFORCE3 force3 xm.rbl12 hold 0 force_switch
+.model force_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
+
+* ---------------------------------------------------------------------------
+* macro
+* ---------------------------------------------------------------------------
+XM VDD 0 CLK WE RE STBY A3 A2 A1 A0 CS1 CS0
++ DIN15 DIN14 DIN13 DIN12 DIN11 DIN10 DIN9 DIN8
++ DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0
++ TRIM3 TRIM2 TRIM1 TRIM0 DOUT3 DOUT2 DOUT1 DOUT0 gamet_macro
+
+CDOUT3 DOUT3 0 20f
+CDOUT2 DOUT2 0 20f
+CDOUT1 DOUT1 0 20f
+CDOUT0 DOUT0 0 20f
+
+.save v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) v(xm.sae) v(xm.rwl0) v(xm.ref) v(vdd_source)
+.save v(xm.xg0.muxout) v(xm.xg1.muxout) v(xm.xg2.muxout) v(xm.xg3.muxout) v(xm.pre_b)
+.save v(s_done) v(s_fail) v(s_miss)
+.options klu
+
+.control
+set num_threads=1
+tran 0.1n 3000n 0 0.5n
+
+let vdd_level = v(vdd_source)[0]
+let half = vdd_level / 2
+let lsb = vdd_level / 32
+let ok = 1
+
+* ---------------------------------------------------------------------------
+* sequence landed: trim done, no trim fail, ripple reads all correct
+* ---------------------------------------------------------------------------
+meas tran done_at find v(s_done) at=2990n
+meas tran fail_at find v(s_fail) at=2990n
+meas tran miss_at find v(s_miss) at=2990n
+let sae_last = -1
+meas tran sae_last when v(xm.sae)=$&half rise=1 td=2899n
+if sae_last < 2899n
+  echo "read: no sense instant in the last ripple read"
+  let ok = 0
+end
+if done_at < half
+  echo "read: trim did not finish"
+  let ok = 0
+end
+if fail_at > half
+  echo "read: trim raised its fail flag"
+  let ok = 0
+end
+if miss_at > half
+  echo "read: a ripple read returned a wrong word"
+  let ok = 0
+end
+
+* ---------------------------------------------------------------------------
+* offset of each sense amplifier by bisection
+* ---------------------------------------------------------------------------
+* The last bisection read, in cycle 15, lies within 2 mV of the trip
+* point; the offset is INP - INN at its sense instant.
+let last_at = -1
+meas tran last_at when v(xm.sae)=$&half rise=1 td=619n
+if last_at < 619n
+  let last_at = 1
+end
+if last_at > 635n
+  echo "read: no sense instant in cycle 15"
+  let ok = 0
+end
+meas tran in_last find v(xm.xg0.muxout) at=$&last_at
+meas tran ref_last find v(xm.ref) at=$&last_at
+let offset0 = in_last - ref_last
+let offset_mv = offset0 * 1e3
+echo "offset0_mv = $&offset_mv"
+meas tran in_last find v(xm.xg1.muxout) at=$&last_at
+meas tran ref_last find v(xm.ref) at=$&last_at
+let offset1 = in_last - ref_last
+let offset_mv = offset1 * 1e3
+echo "offset1_mv = $&offset_mv"
+meas tran in_last find v(xm.xg2.muxout) at=$&last_at
+meas tran ref_last find v(xm.ref) at=$&last_at
+let offset2 = in_last - ref_last
+let offset_mv = offset2 * 1e3
+echo "offset2_mv = $&offset_mv"
+meas tran in_last find v(xm.xg3.muxout) at=$&last_at
+meas tran ref_last find v(xm.ref) at=$&last_at
+let offset3 = in_last - ref_last
+let offset_mv = offset3 * 1e3
+echo "offset3_mv = $&offset_mv"
+
+* ---------------------------------------------------------------------------
+* balance at the trimmed code, no ripple
+* ---------------------------------------------------------------------------
+* Reads are found by their cycle: the macro registers read k at the rising
+* edge at 20 ns + k * 40 ns. Word (0, 0) is read in cycle 52, word (0, 1) in
+* cycle 53, and the ripple reads take cycles 57 to 72.
+let balance = 0
+let loss = 0
+let residue = 0
+let zero_at = -1
+let one_at = -1
+meas tran zero_at when v(xm.sae)=$&half rise=1 td=2099n
+meas tran one_at when v(xm.sae)=$&half rise=1 td=2139n
+if zero_at < 2099n
+  let zero_at = 1
+end
+if one_at < 2139n
+  let one_at = 1
+end
+if zero_at > 2115n
+  echo "read: no sense instant in cycle 52"
+  let ok = 0
+end
+if one_at > 2155n
+  echo "read: no sense instant in cycle 53"
+  let ok = 0
+end
+meas tran in_zero find v(xm.xg0.muxout) at=$&zero_at
+meas tran ref_zero find v(xm.ref) at=$&zero_at
+meas tran in_one find v(xm.xg0.muxout) at=$&one_at
+meas tran ref_one find v(xm.ref) at=$&one_at
+let gap = abs((in_zero - ref_zero) - (ref_one - in_one)) / lsb
+let balance = max(balance, gap)
+let loss = max(loss, (vdd_level - in_zero) / lsb)
+let residue = max(residue, in_one / lsb)
+meas tran in_zero find v(xm.xg1.muxout) at=$&zero_at
+meas tran ref_zero find v(xm.ref) at=$&zero_at
+meas tran in_one find v(xm.xg1.muxout) at=$&one_at
+meas tran ref_one find v(xm.ref) at=$&one_at
+let gap = abs((in_zero - ref_zero) - (ref_one - in_one)) / lsb
+let balance = max(balance, gap)
+let loss = max(loss, (vdd_level - in_zero) / lsb)
+let residue = max(residue, in_one / lsb)
+meas tran in_zero find v(xm.xg2.muxout) at=$&zero_at
+meas tran ref_zero find v(xm.ref) at=$&zero_at
+meas tran in_one find v(xm.xg2.muxout) at=$&one_at
+meas tran ref_one find v(xm.ref) at=$&one_at
+let gap = abs((in_zero - ref_zero) - (ref_one - in_one)) / lsb
+let balance = max(balance, gap)
+let loss = max(loss, (vdd_level - in_zero) / lsb)
+let residue = max(residue, in_one / lsb)
+meas tran in_zero find v(xm.xg3.muxout) at=$&zero_at
+meas tran ref_zero find v(xm.ref) at=$&zero_at
+meas tran in_one find v(xm.xg3.muxout) at=$&one_at
+meas tran ref_one find v(xm.ref) at=$&one_at
+let gap = abs((in_zero - ref_zero) - (ref_one - in_one)) / lsb
+let balance = max(balance, gap)
+let loss = max(loss, (vdd_level - in_zero) / lsb)
+let residue = max(residue, in_one / lsb)
+
+* ---------------------------------------------------------------------------
+* margin and access under ripple, a 0 then a 1 at each of eight phases
+* ---------------------------------------------------------------------------
+let margin = 10
+let access = 0
+let cycle = 57
+while cycle <= 72
+  let one = (cycle - 57) % 2
+  let edge = 20n + cycle * 40n - 1n
+  let rwl_at = -1
+  let sense_at = -1
+  meas tran rwl_at when v(xm.rwl0)=$&half rise=1 td=$&edge
+  meas tran sense_at when v(xm.sae)=$&half rise=1 td=$&edge
+  if sense_at < edge
+    let sense_at = 1
+  end
+  if rwl_at < edge
+    let rwl_at = 1
+  end
+  if sense_at - edge > 15n
+    echo "read: no sense instant in cycle $&cycle"
+    let ok = 0
+  end
+  if rwl_at - edge > 5n
+    echo "read: RWL0 did not rise in cycle $&cycle"
+    let ok = 0
+  end
+  meas tran in_sense find v(xm.xg0.muxout) at=$&sense_at
+  meas tran ref_sense find v(xm.ref) at=$&sense_at
+  let signed = (1 - 2 * one) * (in_sense - ref_sense) - abs(offset0)
+  let margin = min(margin, signed)
+  let dout_at = -1
+  meas tran dout_at when v(DOUT0)=$&half cross=1 td=$&rwl_at
+  if dout_at < rwl_at
+    echo "read: DOUT0 did not switch in cycle $&cycle"
+    let ok = 0
+  end
+  let access = max(access, dout_at - rwl_at)
+  meas tran in_sense find v(xm.xg1.muxout) at=$&sense_at
+  meas tran ref_sense find v(xm.ref) at=$&sense_at
+  let signed = (1 - 2 * one) * (in_sense - ref_sense) - abs(offset1)
+  let margin = min(margin, signed)
+  let dout_at = -1
+  meas tran dout_at when v(DOUT1)=$&half cross=1 td=$&rwl_at
+  if dout_at < rwl_at
+    echo "read: DOUT1 did not switch in cycle $&cycle"
+    let ok = 0
+  end
+  let access = max(access, dout_at - rwl_at)
+  meas tran in_sense find v(xm.xg2.muxout) at=$&sense_at
+  meas tran ref_sense find v(xm.ref) at=$&sense_at
+  let signed = (1 - 2 * one) * (in_sense - ref_sense) - abs(offset2)
+  let margin = min(margin, signed)
+  let dout_at = -1
+  meas tran dout_at when v(DOUT2)=$&half cross=1 td=$&rwl_at
+  if dout_at < rwl_at
+    echo "read: DOUT2 did not switch in cycle $&cycle"
+    let ok = 0
+  end
+  let access = max(access, dout_at - rwl_at)
+  meas tran in_sense find v(xm.xg3.muxout) at=$&sense_at
+  meas tran ref_sense find v(xm.ref) at=$&sense_at
+  let signed = (1 - 2 * one) * (in_sense - ref_sense) - abs(offset3)
+  let margin = min(margin, signed)
+  let dout_at = -1
+  meas tran dout_at when v(DOUT3)=$&half cross=1 td=$&rwl_at
+  if dout_at < rwl_at
+    echo "read: DOUT3 did not switch in cycle $&cycle"
+    let ok = 0
+  end
+  let access = max(access, dout_at - rwl_at)
+  let cycle = cycle + 1
+end
+
+let margin_mv = margin * 1e3
+let access_ns = access * 1e9
+echo "zero_loss_lsb = $&loss"
+echo "one_residue_lsb = $&residue"
+if ok > 0.5
+  echo "margin_mv = $&margin_mv"
+  echo "access_ns = $&access_ns"
+  echo "balance_lsb = $&balance"
+else
+  echo "read: figures withheld, the run failed"
+end
+shell python3 $ROOT/benches/cpu_seconds.py
+.endc
+.end

@@ -1,0 +1,269 @@
+* ---------------------------------------------------------------------------
+* gamet_row_decoder.spice  row decoder, word-line drivers, VPP bootstrap
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* logic gates on VDD
+* ---------------------------------------------------------------------------
+
+.subckt gamet_row_decoder_inv A Y VDD VSS wn=0.42 wp=0.84 nlen=0.15 plen=0.15
+XN   Y   A   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={nlen} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XP   Y   A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={plen} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends gamet_row_decoder_inv
+
+.subckt gamet_row_decoder_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+XNA  Y   A   N1  VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB  N1  B   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XPA  Y   A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB  Y   B   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends gamet_row_decoder_nand2
+
+.subckt gamet_row_decoder_nand3 A B C Y VDD VSS wn=1.26 wp=0.84
+XNA  Y   A   N1  VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB  N1  B   N2  VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNC  N2  C   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XPA  Y   A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB  Y   B   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPC  Y   C   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends gamet_row_decoder_nand3
+
+.subckt gamet_row_decoder_nor2 A B Y VDD VSS wn=0.42 wp=1.68
+XNA  Y   A   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB  Y   B   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XPA  P1  A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB  Y   B   P1  VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends gamet_row_decoder_nor2
+
+.subckt gamet_row_decoder_nor3 A B C Y VDD VSS wn=0.42 wp=2.52
+XNA  Y   A   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB  Y   B   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNC  Y   C   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XPA  P1  A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB  P2  B   P1  VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPC  Y   C   P2  VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends gamet_row_decoder_nor3
+
+* ---------------------------------------------------------------------------
+* VDD to VPP level shifter, thick oxide
+* ---------------------------------------------------------------------------
+
+* OUT follows IN at VPP level. IN and INB swing only to VDD.
+.subckt gamet_row_decoder_shift IN INB OUT OUTB VPP VSS
+* pull-downs overpower the cross-coupled pair at VPP = 2.15 V
+XNA    OUTB   IN     VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XNB    OUT    INB    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* narrow, so the pull-downs win
+XPA    OUTB   OUT    VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPB    OUT    OUTB   VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends gamet_row_decoder_shift
+
+* ---------------------------------------------------------------------------
+* one row: read driver and write driver
+* ---------------------------------------------------------------------------
+
+.subckt gamet_row_decoder_row LOW HIGHR HIGHW RWL WWL VPP VDD VSS
+
+* read word line
+XRN LOW HIGHR RSB VDD VSS gamet_row_decoder_nand2 wn=1 wp=1
+* 60 fF of RWL to 50% well inside the access budget
+XRD RSB RWL VDD VSS gamet_row_decoder_inv wn=1.5 wp=4
+
+* write select, VDD level
+XWN LOW HIGHW WSB VDD VSS gamet_row_decoder_nand2 wn=1 wp=1
+XWI WSB WS VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+
+* write word line on VPP
+XLS WS WSB WG WGB VPP VSS gamet_row_decoder_shift
+* Turns the output PMOS off at once when the row is released. Off while
+* selected, because its gate is at VDD and VPP - VDD stays below the
+* thick-oxide threshold.
+XWH    WGB    WS     VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 80 fF of WWL to VDD before the boost
+XWP    WWL    WGB    VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* gate at VDD holds an idle WWL at 0 V without waiting on the shifter
+XWD    WWL    WSB    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends gamet_row_decoder_row
+
+* ---------------------------------------------------------------------------
+* row decoder
+* ---------------------------------------------------------------------------
+
+.subckt gamet_row_decoder CLK WE RE STBY A3 A2 A1 A0 CS1 CS0
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PRE_B SAE SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 WEN VDD VSS
+
+* input registers
+XFA0     A0    CLK A0Q   VDD VSS gamet_input_flop
+XFA1     A1    CLK A1Q   VDD VSS gamet_input_flop
+XFA2     A2    CLK A2Q   VDD VSS gamet_input_flop
+XFA3     A3    CLK A3Q   VDD VSS gamet_input_flop
+XFCS0    CS0   CLK CS0Q  VDD VSS gamet_input_flop
+XFCS1    CS1   CLK CS1Q  VDD VSS gamet_input_flop
+XFWE     WE    CLK WEQ   VDD VSS gamet_input_flop
+XFRE     RE    CLK REQ   VDD VSS gamet_input_flop
+* STBY is also registered, so that leaving standby mid-cycle starts no access
+XFSTBY   STBY  CLK STQ   VDD VSS gamet_input_flop
+
+* register complements
+XIA0    A0Q     A0B     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+XIA1    A1Q     A1B     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+XIA2    A2Q     A2B     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+XIA3    A3Q     A3B     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+XICS0   CS0Q    CS0B    VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+XICS1   CS1Q    CS1B    VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+XIWE    WEQ     WEB     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+XIRE    REQ     REB     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+
+* clock buffer
+XCK1    CLK     CKB     VDD VSS gamet_row_decoder_inv wn=0.84 wp=1.68
+* drives the enables, the delay line and the precharge clock
+XCK2    CKB     CK      VDD VSS gamet_row_decoder_inv wn=1.26 wp=2.52
+
+* delayed clock, covers register clock-to-Q and predecode
+XCD1    CK      CD1     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=0.3 plen=0.3
+XCD2    CD1     CD2     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=0.3 plen=0.3
+XCD3    CD2     CKDB    VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=0.3 plen=0.3
+XCD4    CKDB    CKD     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+
+* access enables
+XAWK    STBY    STQ     AWAKE   VDD VSS gamet_row_decoder_nor2
+XENB    CK      CKD     AWAKE   ENB     VDD VSS gamet_row_decoder_nand3
+* a write wins when WE and RE are both set
+XRDE    ENB     REB     WEQ     READ    VDD VSS gamet_row_decoder_nor3 wn=0.84 wp=3.36
+XWRE    ENB     WEB     WRITE   VDD VSS gamet_row_decoder_nor2 wn=0.84 wp=3.36
+
+* precharge clock, rises with CK and falls after the word lines
+XPR1    CKB     CKDB    PCK     VDD VSS gamet_row_decoder_nand2
+XPR2    PCK     AWAKE   PBN     VDD VSS gamet_row_decoder_nand2 wn=0.84 wp=1.68
+* 40 fF of precharge gates
+XPRD    PBN     PRE_B   VDD VSS gamet_row_decoder_inv wn=2 wp=5
+
+* predecode A1 A0
+XLN0    A1B     A0B     LOWN0   VDD VSS gamet_row_decoder_nand2
+XLN1    A1B     A0Q     LOWN1   VDD VSS gamet_row_decoder_nand2
+XLN2    A1Q     A0B     LOWN2   VDD VSS gamet_row_decoder_nand2
+XLN3    A1Q     A0Q     LOWN3   VDD VSS gamet_row_decoder_nand2
+* eight row gates each
+XLI0    LOWN0   LOW0    VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XLI1    LOWN1   LOW1    VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XLI2    LOWN2   LOW2    VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XLI3    LOWN3   LOW3    VDD VSS gamet_row_decoder_inv wn=1 wp=2
+
+* predecode A3 A2, qualified by the read and write enables
+XHRN0   A3B     A2B     READ    HRN0    VDD VSS gamet_row_decoder_nand3
+XHRN1   A3B     A2Q     READ    HRN1    VDD VSS gamet_row_decoder_nand3
+XHRN2   A3Q     A2B     READ    HRN2    VDD VSS gamet_row_decoder_nand3
+XHRN3   A3Q     A2Q     READ    HRN3    VDD VSS gamet_row_decoder_nand3
+XHRI0   HRN0    HIGHR0  VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XHRI1   HRN1    HIGHR1  VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XHRI2   HRN2    HIGHR2  VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XHRI3   HRN3    HIGHR3  VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XHWN0   A3B     A2B     WRITE   HWN0    VDD VSS gamet_row_decoder_nand3
+XHWN1   A3B     A2Q     WRITE   HWN1    VDD VSS gamet_row_decoder_nand3
+XHWN2   A3Q     A2B     WRITE   HWN2    VDD VSS gamet_row_decoder_nand3
+XHWN3   A3Q     A2Q     WRITE   HWN3    VDD VSS gamet_row_decoder_nand3
+XHWI0   HWN0    HIGHW0  VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XHWI1   HWN1    HIGHW1  VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XHWI2   HWN2    HIGHW2  VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XHWI3   HWN3    HIGHW3  VDD VSS gamet_row_decoder_inv wn=1 wp=2
+
+* rows
+XROW0   LOW0 HIGHR0 HIGHW0 RWL0  WWL0  VPP VDD VSS gamet_row_decoder_row
+XROW1   LOW1 HIGHR0 HIGHW0 RWL1  WWL1  VPP VDD VSS gamet_row_decoder_row
+XROW2   LOW2 HIGHR0 HIGHW0 RWL2  WWL2  VPP VDD VSS gamet_row_decoder_row
+XROW3   LOW3 HIGHR0 HIGHW0 RWL3  WWL3  VPP VDD VSS gamet_row_decoder_row
+XROW4   LOW0 HIGHR1 HIGHW1 RWL4  WWL4  VPP VDD VSS gamet_row_decoder_row
+XROW5   LOW1 HIGHR1 HIGHW1 RWL5  WWL5  VPP VDD VSS gamet_row_decoder_row
+XROW6   LOW2 HIGHR1 HIGHW1 RWL6  WWL6  VPP VDD VSS gamet_row_decoder_row
+XROW7   LOW3 HIGHR1 HIGHW1 RWL7  WWL7  VPP VDD VSS gamet_row_decoder_row
+XROW8   LOW0 HIGHR2 HIGHW2 RWL8  WWL8  VPP VDD VSS gamet_row_decoder_row
+XROW9   LOW1 HIGHR2 HIGHW2 RWL9  WWL9  VPP VDD VSS gamet_row_decoder_row
+XROW10  LOW2 HIGHR2 HIGHW2 RWL10 WWL10 VPP VDD VSS gamet_row_decoder_row
+XROW11  LOW3 HIGHR2 HIGHW2 RWL11 WWL11 VPP VDD VSS gamet_row_decoder_row
+XROW12  LOW0 HIGHR3 HIGHW3 RWL12 WWL12 VPP VDD VSS gamet_row_decoder_row
+XROW13  LOW1 HIGHR3 HIGHW3 RWL13 WWL13 VPP VDD VSS gamet_row_decoder_row
+XROW14  LOW2 HIGHR3 HIGHW3 RWL14 WWL14 VPP VDD VSS gamet_row_decoder_row
+XROW15  LOW3 HIGHR3 HIGHW3 RWL15 WWL15 VPP VDD VSS gamet_row_decoder_row
+
+* column decode
+XSN0    CS1B    CS0B    SELN0   VDD VSS gamet_row_decoder_nand2
+XSN1    CS1B    CS0Q    SELN1   VDD VSS gamet_row_decoder_nand2
+XSN2    CS1Q    CS0B    SELN2   VDD VSS gamet_row_decoder_nand2
+XSN3    CS1Q    CS0Q    SELN3   VDD VSS gamet_row_decoder_nand2
+* 30 fF of mux gates each
+XSD0    SELN0   SEL0    VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XSD1    SELN1   SEL1    VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XSD2    SELN2   SEL2    VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XSD3    SELN3   SEL3    VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XSB0    SEL0    SEL_B0  VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XSB1    SEL1    SEL_B1  VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XSB2    SEL2    SEL_B2  VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XSB3    SEL3    SEL_B3  VDD VSS gamet_row_decoder_inv wn=1 wp=2
+
+* sense enable
+* Replica of the read word-line path, loaded by the first chain gate, so the
+* chain starts from RWL timing at every corner.
+XRP1    READ    VDD     VDD     RPN     VDD VSS gamet_row_decoder_nand3
+XRP2    RPN     RPH     VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XRP3    RPH     VDD     RPSB    VDD VSS gamet_row_decoder_nand2 wn=1 wp=1
+* a quarter of the RWL driver for a 25 fF load
+XRP4    RPSB    RPWL    VDD VSS gamet_row_decoder_inv wn=0.42 wp=1
+* Chain of long-channel inverters. Its first gate is the replica load.
+* The falling stages set the delay through the long NMOS, so it tracks
+* the cell at the slow NMOS corners.
+XSC1    RPWL    SD1     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=4
+XSC2    SD1     SD2     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=4
+XSC3    SD2     SD3     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=4
+XSC4    SD3     SD4     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=4
+XSE1    SD4     READ    SAEN    VDD VSS gamet_row_decoder_nand2 wn=1 wp=1
+* 60 fF of sense amplifiers
+XSE2    SAEN    SAE     VDD VSS gamet_row_decoder_inv wn=1.5 wp=3
+
+* write enable, falls late so WBL returns only after WWL is off
+XWD1    WRITE   WD1     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.42 nlen=1.8 plen=1.8
+XWD2    WD1     WDLY    VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.42 nlen=1.8 plen=1.8
+XWE1    WRITE   WDLY    WENN    VDD VSS gamet_row_decoder_nor2
+* 40 fF of write drivers
+XWE2    WENN    WEN     VDD VSS gamet_row_decoder_inv wn=1 wp=2
+
+* ---------------------------------------------------------------------------
+* VPP bootstrap
+* ---------------------------------------------------------------------------
+
+* boost sequence: switch off, then bottom plate up
+XBS1    WRITE   BS1     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=0.4 plen=0.4
+XBS2    BS1     BOFF    VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+* on both edges the bottom plate follows the switch
+XBS3    BOFF    BS3     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=0.7 plen=0.7
+XBS4    BS3     BS4     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=0.7 plen=0.7
+XBS5    BS4     BOTN    VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+* bottom plate driver, slow fall so the switch can refill VPP
+XBOT    BOTN    BOT     VDD VSS gamet_row_decoder_inv wn=0.42 wp=3 nlen=1
+
+* VPP precharge switch, gate at VPP level so it stays off during the boost
+XBLS   BOFF  BS1   PGS   PGN   VPP VSS gamet_row_decoder_shift
+* 6 um2 of switch gate to VPP before the bottom plate rises
+XPGP   PG     PGN    VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* releases XPGP at once when the write ends
+XPGH   PGN    BOFF   VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pulled down from the VDD side, so the switch turns on even when VPP is low
+XPGN   PG     BS1    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* recharges VPP and feeds the WWL before the boost
+XSW    VPP    PG     VDD    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* bootstrap capacitor, about 250 fF against 130 fF on VPP and one WWL
+XCB    VPP   BOT   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* Clamp near 2.05 V. It is enabled only for the first few ns of the boost,
+* after which VPP floats at the clamped level. A clamp left on would keep
+* draining VPP through its subthreshold tail for the whole write.
+XCP1    BOFF    CP1     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.42 nlen=3 plen=3
+XCP2    CP1     CP2     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.42 nlen=3 plen=3
+XCPE    BS1     CP2     CLEN    VDD VSS gamet_row_decoder_nor2
+* wide, so the boost peak is pulled down inside the enable window
+XCL1   CL1    CL1    VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCL2   CL1    CL1    CL2    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* enable, thick oxide because CL2 floats up towards VPP when it is off
+XCLE   CL2    CLEN   VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends gamet_row_decoder

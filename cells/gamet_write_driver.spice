@@ -1,0 +1,18 @@
+* ---------------------------------------------------------------------------
+* gamet_write_driver.spice  registered write bit-line driver
+* ---------------------------------------------------------------------------
+.subckt gamet_write_driver DIN CLK WEN WBL VDD VSS
+
+* data register
+XREG DIN CLK DQ VDD VSS gamet_input_flop
+
+* gate with WEN
+XNA1 NB DQ N1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA2 N1 WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPA1 NB DQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPA2 NB WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* output stage, 16 cells and the column wire in well under 1 ns
+XNO WBL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPO WBL NB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends gamet_write_driver

@@ -1,0 +1,161 @@
+// ---------------------------------------------------------------------------
+// gamet_trim.sv  reference trim controller for test mode
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module gamet_trim (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic [3:0] dout,
+  output logic [3:0] a,
+  output logic [1:0] cs,
+  output logic       re,
+  output logic [3:0] trim,
+  output logic [3:0] high_zero,
+  output logic [3:0] low_one,
+  output logic       busy,
+  output logic       done,
+  output logic       fail
+);
+
+  // Each trial sets the code, idles one cycle so that REF settles, issues the
+  // read, and judges DOUT two edges later, when the macro has latched it.
+  typedef enum logic [2:0] {
+    IDLE, SET, READ, WAIT, JUDGE, CHECK_ZERO, CHECK_ONE, FINISH
+  } state_t;
+
+  state_t     state;
+  logic       search_one;
+  logic [1:0] bit_index;
+  logic [3:0] found;
+  logic [3:0] trial;
+  logic       verify;
+
+  // trial code of this step
+  // Search A looks for the highest passing code of the 0 word. Search B runs
+  // the same MSB-first search on the inverted code, so it finds the lowest
+  // passing code of the 1 word.
+  logic [3:0] candidate;
+  assign candidate = found | (4'b0001 << bit_index);
+  assign trial     = search_one ? ~candidate : candidate;
+
+  // word under test reads correctly
+  logic word_ok;
+  assign word_ok = search_one ? (dout == 4'b1111) : (dout == 4'b0000);
+
+  // final code, ceil of the mean
+  logic [4:0] code_sum;
+  assign code_sum = {1'b0, high_zero} + {1'b0, low_one} + 5'd1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state      <= IDLE;
+      search_one <= 1'b0;
+      bit_index  <= 2'd3;
+      found      <= 4'd0;
+      verify     <= 1'b0;
+      a          <= 4'd0;
+      cs         <= 2'd0;
+      re         <= 1'b0;
+      trim       <= 4'd8;
+      high_zero  <= 4'd0;
+      low_one    <= 4'd0;
+      busy       <= 1'b0;
+      done       <= 1'b0;
+      fail       <= 1'b0;
+    end else begin
+      case (state)
+        IDLE: begin
+          re <= 1'b0;
+          if (start) begin
+            state      <= SET;
+            search_one <= 1'b0;
+            bit_index  <= 2'd3;
+            found      <= 4'd0;
+            verify     <= 1'b0;
+            busy       <= 1'b1;
+            done       <= 1'b0;
+            fail       <= 1'b0;
+          end
+        end
+
+        SET: begin
+          trim  <= trial;
+          re    <= 1'b0;
+          state <= READ;
+        end
+
+        READ: begin
+          a     <= 4'd0;
+          cs    <= {1'b0, search_one};
+          re    <= 1'b1;
+          state <= WAIT;
+        end
+
+        WAIT: begin
+          re    <= 1'b0;
+          state <= JUDGE;
+        end
+
+        JUDGE: begin
+          if (word_ok)
+            found <= candidate;
+
+          if (bit_index != 2'd0) begin
+            bit_index <= bit_index - 2'd1;
+            state     <= SET;
+          end else if (!search_one) begin
+            high_zero  <= word_ok ? candidate : found;
+            search_one <= 1'b1;
+            bit_index  <= 2'd3;
+            found      <= 4'd0;
+            state      <= SET;
+          end else begin
+            low_one <= word_ok ? ~candidate : ~found;
+            verify  <= 1'b1;
+            state   <= CHECK_ZERO;
+          end
+        end
+
+        // settle at the final code, then read word (0, 0) and word (0, 1)
+        CHECK_ZERO: begin
+          if (verify) begin
+            trim   <= code_sum[4:1];
+            verify <= 1'b0;
+          end else begin
+            a     <= 4'd0;
+            cs    <= 2'd0;
+            re    <= 1'b1;
+            state <= CHECK_ONE;
+          end
+        end
+
+        CHECK_ONE: begin
+          cs        <= 2'd1;
+          bit_index <= 2'd0;
+          state     <= FINISH;
+        end
+
+        // DOUT of word (0, 0) at the first edge, of word (0, 1) at the next
+        FINISH: begin
+          re        <= 1'b0;
+          bit_index <= bit_index + 2'd1;
+          if (bit_index == 2'd0) begin
+            if (dout != 4'b0000)
+              fail <= 1'b1;
+          end else begin
+            if (dout != 4'b1111)
+              fail <= 1'b1;
+            busy  <= 1'b0;
+            done  <= 1'b1;
+            state <= IDLE;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule

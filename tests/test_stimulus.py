@@ -1,0 +1,97 @@
+# ---------------------------------------------------------------------------
+# test_stimulus.py  bench sequences, pin drive and ripple
+# ---------------------------------------------------------------------------
+import pytest
+
+import stimulus
+
+
+def test_checkerboard_rows():
+    assert stimulus.checkerboard_row(0) == 0xAAAA
+    assert stimulus.checkerboard_row(1) == 0x5555
+
+
+def test_word_of_row_picks_column_of_each_group():
+    # bit g of word (A, CS) is cell (A, 4g + CS)
+    din = 1 << 1 | 1 << 6 | 1 << 15
+    assert stimulus.word_of_row(din, 1) == 0b0001
+    assert stimulus.word_of_row(din, 2) == 0b0010
+    assert stimulus.word_of_row(din, 3) == 0b1000
+    assert stimulus.word_of_row(din, 0) == 0
+
+
+def test_address_rows_give_distinct_words():
+    for row in range(16):
+        din = stimulus.address_row(row)
+        assert [stimulus.word_of_row(din, cs) for cs in range(4)] == [
+            (row + cs) % 16 for cs in range(4)]
+
+
+def test_march_reads():
+    cycles = stimulus.march()
+    reads = [cycle for cycle in cycles if cycle.expect is not None]
+    assert len(reads) == 64 + 16 + 4
+    assert sum(cycle.we for cycle in cycles) == 32
+    checker = [cycle for cycle in reads if cycle.label == "read checkerboard"]
+    assert all(cycle.expect == (0xF if (cycle.row + cycle.column) % 2 else 0)
+               for cycle in checker)
+    # rows 0 and 8 differ in the address test, so a merged A3 shows
+    address = {cycle.row: cycle.expect for cycle in reads
+               if cycle.label == "read address" and cycle.column == 0}
+    assert address[0] != address[8]
+
+
+def test_pins_change_after_the_edge():
+    levels = [0, 1, 1, 0]
+    edges = [20e-9, 60e-9, 100e-9, 140e-9]
+    points = stimulus.pwl_points(levels, edges)
+    assert points[0] == (0.0, 0)
+    assert points[1] == pytest.approx((20.5e-9, 0))
+    assert points[2] == pytest.approx((20.7e-9, 1))
+    assert points[3] == pytest.approx((100.5e-9, 1))
+    assert points[4] == pytest.approx((100.7e-9, 0))
+
+
+def test_hold_delays_later_edges():
+    cycles = [stimulus.Cycle(), stimulus.Cycle(hold=1e-6), stimulus.Cycle()]
+    assert stimulus.edge_times(cycles) == pytest.approx([20e-9, 1.06e-6, 1.1e-6])
+
+
+def test_retention_waits():
+    cycles = stimulus.retention()
+    edges = stimulus.edge_times(cycles)
+    write = next(i for i, cycle in enumerate(cycles) if cycle.we)
+    for figure, wait in stimulus.RETENTION_WAITS:
+        first = next(i for i, cycle in enumerate(cycles) if cycle.figure == figure)
+        assert edges[first] - edges[write] == pytest.approx(wait)
+
+
+def ripple_at(time):
+    points = stimulus.ripple_points()
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+@pytest.mark.parametrize("read", range(stimulus.RIPPLE_READS))
+def test_ripple_phase_steps_each_precharge(read):
+    # high for 10 ns from start + phase * 2.5 ns, low for the next 10 ns
+    start = stimulus.edge_time(stimulus.RIPPLE_FIRST_CYCLE + read) - 20e-9
+    shift = (read // 2) * 2.5e-9
+    assert ripple_at(start + shift + 5e-9) == pytest.approx(0.05)
+    assert ripple_at(start + shift + 15e-9) == pytest.approx(-0.05)
+    if shift + 25e-9 < 39e-9:
+        assert ripple_at(start + shift + 25e-9) == pytest.approx(0.05)
+    if shift > 6e-9:
+        # the part of the window ahead of the phase is the end of a high half
+        assert ripple_at(start + shift - 5e-9) == pytest.approx(-0.05)
+
+
+def test_ripple_is_off_outside_the_reads():
+    start = stimulus.edge_time(stimulus.RIPPLE_FIRST_CYCLE) - 20e-9
+    end = stimulus.edge_time(stimulus.RIPPLE_FIRST_CYCLE + stimulus.RIPPLE_READS) - 20e-9
+    assert ripple_at(start - 1e-9) == 0
+    assert ripple_at(end + 2e-9) == 0
+    times = [time for time, _ in stimulus.ripple_points()]
+    assert times == sorted(times)
