@@ -36,8 +36,7 @@ CDOUT0 DOUT0 0 20f
 
 .control
 set num_threads=1
-let cpu_start = 0
-tran 20p 4.98u
+tran 0.1n 4.98u 0 0.5n
 if length(time) < 10
   echo "march: transient failed"
   quit 1

@@ -38,3 +38,99 @@ The first ripple generator decided the level at each edge from a floating
 modulo of the time, which rounded either way exactly on an edge, and the
 phases of some reads came out inverted. The unit tests caught it. The
 generator now counts the read window in whole 2.5 ns steps.
+
+2. Reference
+============
+
+2.1 Tap tree too slow with its bodies on the rails
+--------------------------------------------------
+
+With the tree's NMOS bodies on VSS and PMOS bodies on VDD, a switch near mid
+rail sat at about 170 kohm at ss and REF settled with a time constant of
+175 ns. Each switch's body is now tied to the string tap at the low end
+(NMOS) or the high end (PMOS) of its input range, which brought the switch
+to about 17 kohm. The layout must then place the NMOS in isolated p-wells
+inside a deep n-well, and this junction is not in the schematic.
+
+2.2 MIM capacitor of 0.4 pF breaks the time constant
+----------------------------------------------------
+
+With 0.4 pF on REF the time constant came out at 12 to 24 ns, because the
+tree's own junctions add about 0.12 pF on REF and 0.2 pF inside. The MIM
+capacitor is now 0.17 pF. The worst time constant is 9.3 ns at tt and
+10.5 ns at ss (code 10), which still settles to 0.1 LSB in about 50 ns,
+inside the two-cycle wake-up time. The ss figure misses the 10 ns budget.
+
+3. Sense amplifier
+==================
+
+3.1 Kick-cancelling dummy abandoned
+-----------------------------------
+
+A dummy on INP driven from SAE cancelled the charge to within 1 to 2 fC, but
+its timing could not match both a stored 0 and a mid-rail input: INP still
+swung by 150 mV through the mux switch and the offset sigma reached 12.9 mV.
+The input pair now keeps its channels formed through reset (drains held at
+0 V while SAE is low), so the charge on INP is the same before and after the
+decision. The stored-0 kick on INP is +27 mV at tt and returns, and the four
+amplifiers move REF by at most 24 mV (ff).
+
+3.2 Systematic offset through the mux switch
+--------------------------------------------
+
+With INP fed from a floating 30 fF bit line through the mux switch, the
+offset bench measures a mean of about -55 mV at tt, because the pair's
+transient current flows through the transmission gate, which is weakest at
+mid rail. The spread (4.6 mV sigma at tt) meets its row, and the read bench
+subtracts each die's own offset, measured the same way, from the margin.
+
+3.3 No decision at low trim codes
+---------------------------------
+
+An nfet input pair cannot resolve a stored 1 when REF is near the NMOS
+threshold. At ss the amplifier takes 2.5 ns at code 6 and gives no decision
+within 5 ns at code 4 and below. The trim search still converges because a
+slow decision reads as a miss at that code, but search B cannot return a
+code below about 5. A complementary input pair is the fix if the trim range
+must reach code 0.
+
+4. Row decoder
+==============
+
+4.1 VPP precharge switch locked up
+----------------------------------
+
+In the first bootstrap the precharge switch's gate was pulled up by VPP
+alone, and after a dip VPP stayed at 0.8 V with the switch off. Its gate is
+now pulled down from the VDD side, so the switch turns on whenever VPP falls.
+
+4.2 WWL output stage fought itself
+----------------------------------
+
+When a row was released, the output PMOS stayed on while the pull-down came
+on, and VPP was pulled down. A thick-oxide PMOS driven from the VDD-level
+select now turns the output PMOS off at once.
+
+4.3 Clamp leakage drained VPP
+-----------------------------
+
+With the diode clamp on through the whole write, its current pulled VPP down
+by about 70 mV. The clamp is now enabled only for about 3 ns at the start of
+the boost, after which VPP floats.
+
+4.4 VPP outside its window away from 1.8 V
+------------------------------------------
+
+The diode clamp has a soft knee and follows the thick-oxide thresholds. At
+tt VPP lies at 2.04 V from 5 ns into the write, but it overshoots to 2.21 V
+for 1 to 3 ns after the boost, sits at 1.91 to 2.01 V at 1.62 V and at 2.17
+to 2.32 V at 1.98 V. At ff and 1.98 V a thin-oxide gate net sees 2.08 V on
+fast edges. Holding 2.0 to 2.15 V at every corner needs a limiter with
+feedback instead of a diode stack. The march bench prints VPP at every
+corner so that the next cut is judged on it.
+
+4.5 WWL rise slow at ss
+-----------------------
+
+WWL reaches 50% of VPP 2.6 ns after CLK at ss against a 2 ns budget, because
+the write path waits for the delayed clock and then for the level shifter.
