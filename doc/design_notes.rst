@@ -134,3 +134,38 @@ corner so that the next cut is judged on it.
 
 WWL reaches 50% of VPP 2.6 ns after CLK at ss against a 2 ns budget, because
 the write path waits for the delayed clock and then for the level shifter.
+
+5. Macro
+========
+
+5.1 Stored 0 read as 1 at ff in the march
+-----------------------------------------
+
+At ff (1.98 V, 70 C) the march reads 20 of its 84 words wrong, while tt, ss,
+sf and fs read all 84 right. Every miss is a word that should read 0000 and
+reads 1111 in all four groups at once, most of them right after a word of
+ones in the same row, and DOUT pulses high for about 2 ns before it settles
+low in the reads that pass. A fault common to the four groups is therefore
+likely (the sense-enable timing, the sense amplifier's output stage racing
+its latch, or a word line that fires in a second row), not a cell. The cause
+is not found yet, and the march row stays open at ff.
+
+5.2 Read energy over its limit
+------------------------------
+
+The energy bench measures 7.41 pJ for one read cycle of a checkerboard row
+at tt, against 6 pJ (first attempt). The reference string takes 2.08 pJ of
+it by design. The row decoder's own run with capacitor loads took 1.20 pC a
+read cycle (2.2 pJ), against a budget of 0.6 pJ, and the 16 DIN registers in
+the write drivers are clocked in every cycle, an estimated 0.9 pJ that a read
+does not need. These shares are estimates from block runs, not a measured
+breakdown of the macro. The next attempts are a clock gate on the DIN
+registers for read cycles and a leaner decoder clock tree and SAE chain.
+
+5.3 Standby current over the stretch row
+----------------------------------------
+
+In standby at ff and 70 C the macro draws 6.71 uA against the 5 uA stretch
+row. The sense amplifiers leak about 0.27 uA each there, and the registers
+and gates use 0.15 um PMOS devices, which leak about 32 nA/um at ff and 70 C.
+Longer PMOS devices in the always-powered logic are the planned fix.

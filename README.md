@@ -36,7 +36,27 @@ drives DOUT[g], and CS selects column 4g+CS in every group.
    TRIM[3:0], STBY --> gamet_reference (res_high_po string, tap tree, MIM) --> REF
 ```
 
-## 2. Sources
+## 2. Blocks
+
+Each leaf block is one SPICE subcircuit in cells/, and the levels above are
+netlists in macro/. The table lists the leaf blocks and their ports.
+
+| Block | Ports | Content |
+|---|---|---|
+| gamet_cell | WWL WBL RWL RBL VSS | write device (1 um long), read drive, read select, gated diode |
+| gamet_precharge | PRE_B RBL VDD | one PMOS |
+| gamet_mux_switch | SEL SEL_B RBL MUXOUT VDD VSS | one transmission gate |
+| gamet_sense_amp | INP INN SAE OUT VDD VSS | StrongARM with formed-channel input pair, output latch |
+| gamet_write_driver | DIN CLK WEN WBL VDD VSS | DIN register, gate with WEN, inverter output |
+| gamet_reference | TRIM3..0 STBY REF VDD VSS | 32-unit res_high_po string of 62 kohm, 16:1 tap tree, MIM capacitor |
+| gamet_row_decoder | CLK WE RE STBY A3..0 CS1..0 WWL0..15 RWL0..15 PRE_B SAE SEL0..3 SEL_B0..3 WEN VDD VSS | input registers, 2+2 predecode, RWL drivers, VPP level-shifted WWL drivers, VPP bootstrap and clamp, SAE chain, column decode |
+| gamet_input_flop | D CLK Q VDD VSS | rising-edge input register |
+
+A, CS, WE, RE and STBY are registered in the row decoder and DIN in each
+write driver at the rising edge of CLK, so the inputs may change 0.5 ns after
+that edge and the access holds for the whole cycle.
+
+## 3. Sources
 
 | Folder | Contents |
 |---|---|
@@ -49,14 +69,54 @@ drives DOUT[g], and CS selects column 4g+CS in every group.
 | tests/ | pytest tests of the project's own Python |
 | doc/ | design review table and design notes |
 
-## 3. Results
+## 4. Results
 
 The table below gives every figure of the locked rows as the benches printed
 it. All figures come from schematic (transistor-level) runs with estimated
-wire loads; nothing is extracted yet, and the model does not exist yet.
-RESULTS_TABLE
+wire loads. Nothing is extracted yet, and the model does not exist yet.
+The figures were printed by one whole `signoff run signoff/gamet.toml` on
+this machine (8 cores, 39 minutes for all benches). Read rows hold three
+fixed-seed dies at each corner, the offset row 30. Every figure is from a
+schematic run.
 
-## 4. Verification
+| Row | Limit | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|---|
+| march_typical, march (errors of 84 words) | 0 | 0 | 0 | **20** | 0 | 0 | schematic, march bench |
+| read_margin, worst die (mV) | at least 60 | 813 | 715 | 887 | 723 | 717 | schematic, read bench |
+| read_access, worst die (ns) | at most 10 | 4.28 | 6.44 | 3.26 | 5.68 | 5.32 | schematic, read bench |
+| trim_balance, worst die (LSB) | at most 2 | 0.31 | 0.30 | 0.38 | 0.30 | 0.31 | schematic, read bench |
+| sense_offset, sigma of 30 (mV) | at most 8 | 4.55 | 3.75 | 6.43 | 4.53 | 3.80 | schematic, offset bench |
+| retention, errors at 10 us | 0 | | | 0 (1.62 V, 70 C) | | | schematic, retention bench |
+| read_energy (pJ) | at most 6 | **7.41** | | | | | schematic, energy bench |
+| retention_100us, stretch | 0 | | | 0 (1.62 V, 70 C) | | | schematic, retention bench |
+| standby_current, stretch (uA) | at most 5 | | | **6.71** | | | schematic, standby bench |
+
+Figures in bold miss their limit and stand in signoff/pending, with the model
+access, the trim logic's bench and flow, and every part not yet built. The
+extracted column does not exist yet, so the margin and access rows are held
+on the schematic with estimated wire loads only.
+
+The benches also print the figures below, from the same run at tt.
+
+| Figure | Value | Source |
+|---|---|---|
+| VPP during writes, tt (V) | 2.08 to 2.19 | march bench |
+| VPP during writes, ss / ff / sf / fs (V) | 2.08 to 2.20 / 2.03 to 2.08 / 1.87 to 2.05 / 2.00 to 2.12 | march bench |
+| Largest read-drive gate voltage, tt / ff (V) | 1.82 / 1.99 | march bench, columns 0 and 1 of group 0 |
+| Stored 0 loss at sense, worst die at tt (LSB) | 0.04 | read bench |
+| Stored 1 residue at sense, worst die at tt (LSB) | 0.00 | read bench |
+| Written SN of a 1 at ff, 1.62 V, 70 C (V) | 1.206, 1.157 after 100 us | retention bench |
+| CPU time of the march, one corner (CPU-minutes) | 13 | march bench |
+| CPU time of the read bench, one die (CPU-minutes) | 14 | read bench |
+| CPU time of one offset sample (CPU-seconds) | about 2 | offset bench |
+| CPU time of retention, energy and standby (CPU-seconds) | 174, 66, 38 | their benches |
+| CPU time of one macro cycle at tt (CPU-seconds) | about 6 | march less energy, over their 113 extra cycles |
+
+The whole run costs about 290 CPU-minutes, over the 200 CPU-minute budget of
+the plan, so CI needs more than its limit on a two-core machine. The read
+bench takes most of it.
+
+## 5. Verification
 
 The project's sign-off is the `signoff` command, which is installed on the
 machine and is a tool the project needs. It runs the benches at the locked
