@@ -1,29 +1,14 @@
 GAMET offset bench: sense-amplifier input-referred offset by bisection, one mismatch sample per run
 * ---------------------------------------------------------------------------
-* offset.sp  (sign-off deck; signoff prepends the models, seed, .temp and
-* .param vdd, and supplies gamet_sense_amp and gamet_mux_switch)
-*
-* INP is fed as in the macro: a 30 fF read bit line, through one
-* gamet_mux_switch (SEL at VDD, SEL_B at 0), into INP.  The bit line is driven
-* to the test voltage VDD/2 + dv through 1 kohm and a bench switch (an ideal
-* sw element: bench, not IP) that opens at 0.35 ns, 0.25 ns before SAE starts
-* to rise (50% at 0.7 ns), so the bit line FLOATS at the sense instant as a
-* stored 0 does: the amplifier's own kickback on its floating input is part of
-* the measured offset.  INN sees REF through the string's Thevenin impedance,
-* 16 kohm with 0.4 pF on REF, at VDD/2.
-*
-* Each bisection step is one 5 ns transient from a fresh operating point
-* (SAE low, amplifier in reset), with dv changed by 'alter' on a source, so the
-* mismatch sample is the same in every step.  OUT high means INP < INN + offset.
-* 12 steps over +-100 mV leave a bracket of 0.049 mV; the figure is its middle,
-* offset_mv = (INP - INN) at the trip point, in mV.  OUT is read against VDD/2
-* 4.2 ns after SAE rises.  Only a step whose bracket half-width is under 1 mV
-* (the 8th on) may end with OUT still resolving: it is then within 0.8 mV of
-* the trip point, and a wrong reading moves the figure by less than that (it
-* has not happened in 150 samples at the five corners); a step before that
-* with OUT between 20% and 80% of VDD, a transient that does not reach its end,
-* or a trip point outside the search range prints an error line and no figure.
+* offset.sp  sense amplifier offset by bisection, one die
 * ---------------------------------------------------------------------------
+* The 30 fF bit line is driven through 1 kohm and then left floating 0.25 ns
+* before SAE rises, as a stored 0 floats, so the amplifier's own kick through
+* its mux switch is part of the offset. Each step is a 5 ns transient from a
+* fresh operating point, which keeps the die's mismatch. A step before the
+* eighth whose OUT is at no rail, a cut-short transient or a trip point
+* outside +-100 mV prints an error and no figure.
+
 VDD vdd 0 {vdd}
 
 * sense enable from the bench: 200 ps edges through 100 ohm

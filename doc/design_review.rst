@@ -63,9 +63,11 @@ names the part of the work that will cover it.
      - A large StrongARM input pair kicks a 30 fF stored-0 bit line down by
        about 0.19 V at SAE.
      - high
-     - Kickback on INP is held under 0.5 LSB by a kick-cancelling dummy.
+     - The input pair keeps its channels formed through reset, so it draws
+       no charge from INP when SAE rises. This replaces the kick-cancelling
+       dummy of the plan, whose timing could not be matched.
      - offset bench (sense input fed through its mux switch from a 30 fF
-       bit line), read bench (``zero_loss_lsb``)
+       bit line), read bench (``zero_loss_lsb``, 0.04 LSB at tt)
    * - R6
      - Eight ripple phases as eight transients put the read bench at 7 to
        12 CPU-minutes a die and CI past its limit on two cores.
@@ -121,9 +123,9 @@ held for the plan and are fixed in the first circuit.
        0.5 ns after the rising edge cuts a write short or sends it to the
        wrong row, while WWL must stay high until 20 ns.
      - high
-     - A, CS, WE and RE are registered at the rising edge of CLK in the row
-       decoder, and DIN in each write driver, so they hold for the whole
-       cycle.
+     - A, CS, WE, RE and STBY are registered at the rising edge of CLK in
+       the row decoder, and DIN in each write driver, so they hold for the
+       whole cycle.
      - every bench launches its inputs 0.5 ns after the rising edge; the
        march writes rows back to back
    * - S2
