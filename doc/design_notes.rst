@@ -39,6 +39,26 @@ modulo of the time, which rounded either way exactly on an edge, and the
 phases of some reads came out inverted. The unit tests caught it. The
 generator now counts the read window in whole 2.5 ns steps.
 
+1.4 Read figures taken from the wrong reads
+-------------------------------------------
+
+On one die of the first read run the margin came out at -965 mV and the
+balance at 8 LSB, while every DOUT was right. The deck found each read by
+counting SAE rises from the start, and that die's operating point left one
+edge fewer, so every figure came from the read before. The deck now finds
+each read by its cycle, from the first SAE and RWL rise after that cycle's
+edge, and withholds its figures when a read has none.
+
+1.5 Planted fault stopped its bench
+-----------------------------------
+
+The first planted fault put the sense amplifier's input pair at minimum
+width and length. The amplifier then no longer reached a rail within the
+offset bench's window, the bench printed no figure, and a crash is no catch.
+The fault now leaves the pair at minimum length only. The bench still
+resolves, and the offset sigma rises to 8.3, 8.1 and 12.4 mV at tt, ss and
+ff against 8 mV.
+
 2. Reference
 ============
 
