@@ -36,40 +36,7 @@ drives DOUT[g], and CS selects column 4g+CS in every group.
    TRIM[3:0], STBY --> gamet_reference (res_high_po string, tap tree, MIM) --> REF
 ```
 
-## 2. Blocks
-
-Each leaf block is one SPICE subcircuit in cells/, and the levels above are
-netlists in macro/. The table lists the leaf blocks and their ports.
-
-| Block | Ports | Content |
-|---|---|---|
-| gamet_cell | WWL WBL RWL RBL VSS | write device (1 um long), read drive, read select, gated diode |
-| gamet_precharge | PRE_B RBL VDD | one PMOS |
-| gamet_mux_switch | SEL SEL_B RBL MUXOUT VDD VSS | one transmission gate |
-| gamet_sense_amp | INP INN SAE OUT VDD VSS | StrongARM with formed-channel input pair, output latch |
-| gamet_write_driver | DIN CLK WEN WBL VDD VSS | DIN register, gate with WEN, inverter output |
-| gamet_reference | TRIM3..0 STBY REF VDD VSS | 32-unit res_high_po string of 62 kohm, 16:1 tap tree, MIM capacitor |
-| gamet_row_decoder | CLK WE RE STBY A3..0 CS1..0 WWL0..15 RWL0..15 PRE_B SAE SEL0..3 SEL_B0..3 WEN VDD VSS | input registers, 2+2 predecode, RWL drivers, VPP level-shifted WWL drivers, VPP bootstrap and clamp, SAE chain, column decode |
-| gamet_input_flop | D CLK Q VDD VSS | rising-edge input register |
-
-A, CS, WE, RE and STBY are registered in the row decoder and DIN in each
-write driver at the rising edge of CLK, so the inputs may change 0.5 ns after
-that edge and the access holds for the whole cycle.
-
-## 3. Sources
-
-| Folder | Contents |
-|---|---|
-| cells/ | one SPICE subcircuit a leaf block: cell, precharge, mux switch, sense amplifier, write driver, reference, row decoder, input register |
-| macro/ | gamet_bitline, gamet_column, gamet_group and gamet_macro, with the estimated wire loads |
-| rtl/ | gamet_trim.sv, the test-mode trim controller |
-| tb/ | gamet_read_seq.sv, the read testbench's sequencer that runs the trim controller inside ngspice |
-| benches/ | ngspice decks (march, read, offset, retention, energy, standby) and their Python stimulus and checks |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the project's own Python |
-| doc/ | design review table and design notes |
-
-## 4. Results
+## 2. Results
 
 The table below gives every figure of the locked rows as the benches printed
 it. All figures come from schematic (transistor-level) runs with estimated
@@ -115,6 +82,39 @@ The benches also print the figures below, from the same run at tt.
 The whole run costs about 290 CPU-minutes, over the 200 CPU-minute budget of
 the plan, so CI needs more than its limit on a two-core machine. The read
 bench takes most of it.
+
+## 3. Blocks
+
+Each leaf block is one SPICE subcircuit in cells/, and the levels above are
+netlists in macro/. The table lists the leaf blocks and their ports.
+
+| Block | Ports | Content |
+|---|---|---|
+| gamet_cell | WWL WBL RWL RBL VSS | write device (1 um long), read drive, read select, gated diode |
+| gamet_precharge | PRE_B RBL VDD | one PMOS |
+| gamet_mux_switch | SEL SEL_B RBL MUXOUT VDD VSS | one transmission gate |
+| gamet_sense_amp | INP INN SAE OUT VDD VSS | StrongARM with formed-channel input pair, output latch |
+| gamet_write_driver | DIN CLK WEN WBL VDD VSS | DIN register, gate with WEN, inverter output |
+| gamet_reference | TRIM3..0 STBY REF VDD VSS | 32-unit res_high_po string of 62 kohm, 16:1 tap tree, MIM capacitor |
+| gamet_row_decoder | CLK WE RE STBY A3..0 CS1..0 WWL0..15 RWL0..15 PRE_B SAE SEL0..3 SEL_B0..3 WEN VDD VSS | input registers, 2+2 predecode, RWL drivers, VPP level-shifted WWL drivers, VPP bootstrap and clamp, SAE chain, column decode |
+| gamet_input_flop | D CLK Q VDD VSS | rising-edge input register |
+
+A, CS, WE, RE and STBY are registered in the row decoder and DIN in each
+write driver at the rising edge of CLK, so the inputs may change 0.5 ns after
+that edge and the access holds for the whole cycle.
+
+## 4. Sources
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a leaf block: cell, precharge, mux switch, sense amplifier, write driver, reference, row decoder, input register |
+| macro/ | gamet_bitline, gamet_column, gamet_group and gamet_macro, with the estimated wire loads |
+| rtl/ | gamet_trim.sv, the test-mode trim controller |
+| tb/ | gamet_read_seq.sv, the read testbench's sequencer that runs the trim controller inside ngspice |
+| benches/ | ngspice decks (march, read, offset, retention, energy, standby) and their Python stimulus and checks |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the project's own Python |
+| doc/ | design review table and design notes |
 
 ## 5. Verification
 
