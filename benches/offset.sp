@@ -36,7 +36,7 @@ CREF ref 0 0.4p
 XSA inp ref sae out vdd 0 gamet_sense_amp
 COUT out 0 20f
 
-.options noinit
+.options noinit method=gear
 .control
 set num_threads=1
 * bisection state lives in the const plot; each transient's plot is read, then destroyed

@@ -4,9 +4,9 @@ GAMET read: trim in the loop, then both data under ripple at eight phases
 * ---------------------------------------------------------------------------
 
 .include $ROOT/macro/gamet_bitline.spice
-.include $ROOT/macro/gamet_column.spice
 .include $ROOT/macro/gamet_group.spice
 .include $ROOT/macro/gamet_macro.spice
+.include $ROOT/benches/macro_pins.inc
 .include $ROOT/build/stimulus/read_ripple.inc
 
 * ---------------------------------------------------------------------------
@@ -102,22 +102,11 @@ SFORCE3 force3 xm.rbl12 hold 0 force_switch
 .model force_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
 
 * ---------------------------------------------------------------------------
-* macro
-* ---------------------------------------------------------------------------
-XM VDD 0 CLK WE RE STBY A3 A2 A1 A0 CS1 CS0
-+ DIN15 DIN14 DIN13 DIN12 DIN11 DIN10 DIN9 DIN8
-+ DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0
-+ TRIM3 TRIM2 TRIM1 TRIM0 DOUT3 DOUT2 DOUT1 DOUT0 gamet_macro
-
-CDOUT3 DOUT3 0 20f
-CDOUT2 DOUT2 0 20f
-CDOUT1 DOUT1 0 20f
-CDOUT0 DOUT0 0 20f
 
 .save v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) v(xm.sae) v(xm.rwl0) v(xm.ref) v(vdd_source)
 .save v(xm.xg0.muxout) v(xm.xg1.muxout) v(xm.xg2.muxout) v(xm.xg3.muxout) v(xm.pre_b)
 .save v(s_done) v(s_fail) v(s_miss)
-.options klu
+.options klu method=gear
 
 .control
 set num_threads=1

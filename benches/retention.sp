@@ -4,34 +4,25 @@ GAMET retention: stored ones read 10 us and 100 us after writing
 * ---------------------------------------------------------------------------
 
 .include $ROOT/macro/gamet_bitline.spice
-.include $ROOT/macro/gamet_column.spice
 .include $ROOT/macro/gamet_group.spice
 .include $ROOT/macro/gamet_macro.spice
+.include $ROOT/benches/macro_pins.inc
 .include $ROOT/build/stimulus/retention.inc
 
 RSUPPLY vdd_source VDD 1
 
-XM VDD 0 CLK WE RE STBY A3 A2 A1 A0 CS1 CS0
-+ DIN15 DIN14 DIN13 DIN12 DIN11 DIN10 DIN9 DIN8
-+ DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0
-+ TRIM3 TRIM2 TRIM1 TRIM0 DOUT3 DOUT2 DOUT1 DOUT0 gamet_macro
+.options klu method=gear
 
-CDOUT3 DOUT3 0 20f
-CDOUT2 DOUT2 0 20f
-CDOUT1 DOUT1 0 20f
-CDOUT0 DOUT0 0 20f
-.options klu
-
-.save v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) v(xm.xg0.xcol0.xbl.xc0.sn) v(xm.wbl0)
+.save v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) v(xm.xg0.xbl1.xc0.sn) v(xm.wbl0)
 
 .control
 set num_threads=1
 tran 1n 100.34u 0 20n
 
 * written level once WWL is low, and what is left at each read
-meas tran sn_written_v find v(xm.xg0.xcol0.xbl.xc0.sn) at=200n
-meas tran sn_10us_v find v(xm.xg0.xcol0.xbl.xc0.sn) at=10.1u
-meas tran sn_100us_v find v(xm.xg0.xcol0.xbl.xc0.sn) at=100.1u
+meas tran sn_written_v find v(xm.xg0.xbl1.xc0.sn) at=200n
+meas tran sn_10us_v find v(xm.xg0.xbl1.xc0.sn) at=10.1u
+meas tran sn_100us_v find v(xm.xg0.xbl1.xc0.sn) at=100.1u
 meas tran wbl_max_v max v(xm.wbl0) from=200n to=100u
 wrdata dout.dat v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 shell python3 $ROOT/benches/cpu_seconds.py

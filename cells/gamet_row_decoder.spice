@@ -91,7 +91,7 @@ XWD    WWL    WSB    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 
 .subckt gamet_row_decoder CLK WE RE STBY A3 A2 A1 A0 CS1 CS0
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ PRE_B SAE SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 WEN VDD VSS
++ PRE_B SAE SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 WEN WRITE AWAKE VPP VDD VSS
 
 * input registers
 XFA0     A0    CLK A0Q   VDD VSS gamet_input_flop
@@ -227,43 +227,4 @@ XWE1    WRITE   WDLY    WENN    VDD VSS gamet_row_decoder_nor2
 * 40 fF of write drivers
 XWE2    WENN    WEN     VDD VSS gamet_row_decoder_inv wn=1 wp=2
 
-* ---------------------------------------------------------------------------
-* VPP bootstrap
-* ---------------------------------------------------------------------------
-
-* boost sequence: switch off, then bottom plate up
-XBS1    WRITE   BS1     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=0.4 plen=0.4
-XBS2    BS1     BOFF    VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
-* on both edges the bottom plate follows the switch
-XBS3    BOFF    BS3     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=0.7 plen=0.7
-XBS4    BS3     BS4     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=0.7 plen=0.7
-XBS5    BS4     BOTN    VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
-* bottom plate driver, slow fall so the switch can refill VPP
-XBOT    BOTN    BOT     VDD VSS gamet_row_decoder_inv wn=0.42 wp=3 nlen=1
-
-* VPP precharge switch, gate at VPP level so it stays off during the boost
-XBLS   BOFF  BS1   PGS   PGN   VPP VSS gamet_row_decoder_shift
-* 6 um2 of switch gate to VPP before the bottom plate rises
-XPGP   PG     PGN    VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* releases XPGP at once when the write ends
-XPGH   PGN    BOFF   VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pulled down from the VDD side, so the switch turns on even when VPP is low
-XPGN   PG     BS1    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* recharges VPP and feeds the WWL before the boost
-XSW    VPP    PG     VDD    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* bootstrap capacitor, about 250 fF against 130 fF on VPP and one WWL
-XCB    VPP   BOT   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-
-* Clamp near 2.05 V. It is enabled only for the first few ns of the boost,
-* after which VPP floats at the clamped level. A clamp left on would keep
-* draining VPP through its subthreshold tail for the whole write.
-XCP1    BOFF    CP1     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.42 nlen=3 plen=3
-XCP2    CP1     CP2     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.42 nlen=3 plen=3
-XCPE    BS1     CP2     CLEN    VDD VSS gamet_row_decoder_nor2
-* wide, so the boost peak is pulled down inside the enable window
-XCL1   CL1    CL1    VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCL2   CL1    CL1    CL2    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* enable, thick oxide because CL2 floats up towards VPP when it is off
-XCLE   CL2    CLEN   VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends gamet_row_decoder

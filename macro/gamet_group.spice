@@ -13,7 +13,7 @@ XCOL0 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6
 + WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14
 + WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6
 + RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14
-+ RWL15 WBL0 RBL0 RBL1 PRE_B SEL0 SEL_B0 MUXOUT
++ RWL15 WBL0 RBL0 PRE_B SEL0 SEL_B0 MUXOUT
 + SAE REF DOUT VDD VSS gamet_column
 XBL1 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6
 + WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14
@@ -33,4 +33,6 @@ XBL3 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6
 + RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14
 + RWL15 WBL3 RBL3 RBL_NEXT PRE_B SEL3 SEL_B3 MUXOUT
 + VDD VSS gamet_bitline
+* sense node wire, four mux outputs joined over one group
+CMUX MUXOUT VSS 4f
 .ends gamet_group

@@ -2,38 +2,41 @@
 * gamet_macro.spice  16 x 16 gain-cell macro
 * ---------------------------------------------------------------------------
 
-.subckt gamet_macro VDD VSS CLK WE RE STBY
+.subckt gamet_macro VDD VDD_DEC VDD_VPP VDD_WRITE VDD_REF VSS CLK WE RE STBY
 + A3 A2 A1 A0 CS1 CS0 DIN15 DIN14
 + DIN13 DIN12 DIN11 DIN10 DIN9 DIN8 DIN7 DIN6
 + DIN5 DIN4 DIN3 DIN2 DIN1 DIN0 TRIM3 TRIM2
 + TRIM1 TRIM0 DOUT3 DOUT2 DOUT1 DOUT0
 
-* decoder, write drivers, reference
+* decoder, VPP, write drivers, reference
+* Each periphery block has its own supply pin, so that its share of the
+* cycle energy can be measured. The pins are joined on the chip's rail.
 XDEC CLK WE RE STBY A3 A2 A1
 + A0 CS1 CS0 WWL0 WWL1 WWL2 WWL3 WWL4
 + WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12
 + WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4
 + RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12
 + RWL13 RWL14 RWL15 PRE_B SAE SEL0 SEL1 SEL2
-+ SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 WEN VDD VSS
-+ gamet_row_decoder
-XWD0 DIN0 CLK WEN WBL0 VDD VSS gamet_write_driver
-XWD1 DIN1 CLK WEN WBL1 VDD VSS gamet_write_driver
-XWD2 DIN2 CLK WEN WBL2 VDD VSS gamet_write_driver
-XWD3 DIN3 CLK WEN WBL3 VDD VSS gamet_write_driver
-XWD4 DIN4 CLK WEN WBL4 VDD VSS gamet_write_driver
-XWD5 DIN5 CLK WEN WBL5 VDD VSS gamet_write_driver
-XWD6 DIN6 CLK WEN WBL6 VDD VSS gamet_write_driver
-XWD7 DIN7 CLK WEN WBL7 VDD VSS gamet_write_driver
-XWD8 DIN8 CLK WEN WBL8 VDD VSS gamet_write_driver
-XWD9 DIN9 CLK WEN WBL9 VDD VSS gamet_write_driver
-XWD10 DIN10 CLK WEN WBL10 VDD VSS gamet_write_driver
-XWD11 DIN11 CLK WEN WBL11 VDD VSS gamet_write_driver
-XWD12 DIN12 CLK WEN WBL12 VDD VSS gamet_write_driver
-XWD13 DIN13 CLK WEN WBL13 VDD VSS gamet_write_driver
-XWD14 DIN14 CLK WEN WBL14 VDD VSS gamet_write_driver
-XWD15 DIN15 CLK WEN WBL15 VDD VSS gamet_write_driver
-XREF TRIM3 TRIM2 TRIM1 TRIM0 STBY REF VDD VSS gamet_reference
++ SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 WEN WRITE AWAKE
++ VPP VDD_DEC VSS gamet_row_decoder
+XVPP WRITE AWAKE VPP VDD_VPP VSS gamet_vpp
+XWD0 DIN0 CLK WEN WBL0 VDD_WRITE VSS gamet_write_driver
+XWD1 DIN1 CLK WEN WBL1 VDD_WRITE VSS gamet_write_driver
+XWD2 DIN2 CLK WEN WBL2 VDD_WRITE VSS gamet_write_driver
+XWD3 DIN3 CLK WEN WBL3 VDD_WRITE VSS gamet_write_driver
+XWD4 DIN4 CLK WEN WBL4 VDD_WRITE VSS gamet_write_driver
+XWD5 DIN5 CLK WEN WBL5 VDD_WRITE VSS gamet_write_driver
+XWD6 DIN6 CLK WEN WBL6 VDD_WRITE VSS gamet_write_driver
+XWD7 DIN7 CLK WEN WBL7 VDD_WRITE VSS gamet_write_driver
+XWD8 DIN8 CLK WEN WBL8 VDD_WRITE VSS gamet_write_driver
+XWD9 DIN9 CLK WEN WBL9 VDD_WRITE VSS gamet_write_driver
+XWD10 DIN10 CLK WEN WBL10 VDD_WRITE VSS gamet_write_driver
+XWD11 DIN11 CLK WEN WBL11 VDD_WRITE VSS gamet_write_driver
+XWD12 DIN12 CLK WEN WBL12 VDD_WRITE VSS gamet_write_driver
+XWD13 DIN13 CLK WEN WBL13 VDD_WRITE VSS gamet_write_driver
+XWD14 DIN14 CLK WEN WBL14 VDD_WRITE VSS gamet_write_driver
+XWD15 DIN15 CLK WEN WBL15 VDD_WRITE VSS gamet_write_driver
+XREF TRIM3 TRIM2 TRIM1 TRIM0 STBY REF VDD_REF VSS gamet_reference
 
 * groups, column 4g+CS of group g
 XG0 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6
