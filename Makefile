@@ -8,7 +8,7 @@ CONFIG  := signoff/gamet.toml
 STIMULUS := build/stimulus/march.inc
 SEQUENCER := build/rtl/gamet_read_seq.vvp
 
-.PHONY: all build sim test pytest signoff pending clean
+.PHONY: all build sim test pytest signoff pending clean step-check crossings
 
 all: build
 
@@ -36,6 +36,50 @@ pending:
 	@cat signoff/pending
 
 test: pytest signoff pending
+
+# ---------------------------------------------------------------------------
+# step halving, outside CI
+# ---------------------------------------------------------------------------
+# Each run is BENCH@CORNER. A run simulates the bench twice, as configured
+# and with its time step halved, and compares the figures.
+STEP_RUNS := march@tt march@ff read@tt offset@tt retention@ff energy@tt \
+             standby@ff vpp@tt sense_range@tt
+STEP_DIR  := build/steps
+
+step-check: $(STEP_RUNS:%=$(STEP_DIR)/%.txt)
+	@cat $^ | grep -h "^step_misses\|MOVED" ; echo "step-check: reports in $(STEP_DIR)"
+
+$(STEP_DIR)/gamet.toml: $(CONFIG) benches/step_check.py $(wildcard benches/*.sp)
+	$(PYTHON) benches/step_check.py write $(CONFIG) $(STEP_DIR)
+
+# Every run has a configuration of its own name, so that runs in parallel
+# keep their own folders under build/signoff.
+$(STEP_DIR)/%.txt: $(STEP_DIR)/gamet.toml build
+	bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); run=$$bench-$$corner; \
+	printf 'include = "$(CONFIG)"\nname = "normal-%s"\n' $$run > $(STEP_DIR)/normal-$$run.toml; \
+	(echo "name = \"halved-$$run\""; cat $(STEP_DIR)/gamet.toml) > $(STEP_DIR)/halved-$$run.toml; \
+	$(SIGNOFF) sim $(STEP_DIR)/normal-$$run.toml $$bench --corner $$corner --samples 0 > $(STEP_DIR)/$*.normal.out 2>&1; \
+	$(SIGNOFF) sim $(STEP_DIR)/halved-$$run.toml $$bench --corner $$corner --samples 0 > $(STEP_DIR)/$*.halved.out 2>&1; \
+	$(PYTHON) benches/step_check.py compare \
+	  build/signoff/normal-$$run.sim.$$bench/spec/$$bench/$$corner \
+	  build/signoff/halved-$$run.sim.$$bench/spec/$$bench/$$corner > $@.new; \
+	(echo "$* (max step halved)"; cat $@.new) > $@; rm -f $@.new; cat $@
+
+# ---------------------------------------------------------------------------
+# crossings of the ranges, outside CI
+# ---------------------------------------------------------------------------
+CROSS_CORNERS := ss_cold_high ff_hot_low ff_rc_high ss_rc_low
+CROSS_BENCHES := march offset vpp sense_range standby
+CROSS_DIR     := build/crossings
+
+crossings: $(foreach c,$(CROSS_CORNERS),$(CROSS_BENCHES:%=$(CROSS_DIR)/%@$(c).txt))
+	@cat $^ | grep -h "^row\|met\|missed\|error" ; echo "crossings: reports in $(CROSS_DIR)"
+
+$(CROSS_DIR)/%.txt: build
+	mkdir -p $(CROSS_DIR)
+	bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); run=$$bench-$$corner; \
+	printf 'include = "benches/crossings.toml"\nname = "crossing-%s"\n' $$run > $(CROSS_DIR)/$$run.toml; \
+	$(SIGNOFF) sim $(CROSS_DIR)/$$run.toml $$bench --corner $$corner --samples 0 > $@ 2>&1; cat $@
 
 clean:
 	rm -rf build

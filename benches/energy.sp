@@ -4,6 +4,7 @@ GAMET energy: VDD charge of one read cycle of a checkerboard row
 * ---------------------------------------------------------------------------
 
 .include $ROOT/macro/gamet_bitline.spice
+.include $ROOT/macro/gamet_outer.spice
 .include $ROOT/macro/gamet_group.spice
 .include $ROOT/macro/gamet_macro.spice
 .include $ROOT/benches/macro_pins.inc

@@ -4,6 +4,7 @@ GAMET read: trim in the loop, then both data under ripple at eight phases
 * ---------------------------------------------------------------------------
 
 .include $ROOT/macro/gamet_bitline.spice
+.include $ROOT/macro/gamet_outer_load.spice
 .include $ROOT/macro/gamet_group.spice
 .include $ROOT/macro/gamet_macro.spice
 .include $ROOT/benches/macro_pins.inc
@@ -101,16 +102,14 @@ SFORCE2 force2 xm.rbl8 hold 0 force_switch
 SFORCE3 force3 xm.rbl12 hold 0 force_switch
 .model force_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
 
-* ---------------------------------------------------------------------------
-
-.save v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) v(xm.sae) v(xm.rwl0) v(xm.ref) v(vdd_source)
+.save v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) v(xm.sae) v(xm.rwl0) v(xm.rwl1) v(xm.ref) v(vdd_source)
 .save v(xm.xg0.muxout) v(xm.xg1.muxout) v(xm.xg2.muxout) v(xm.xg3.muxout) v(xm.pre_b)
 .save v(s_done) v(s_fail) v(s_miss)
 .options klu method=gear
 
 .control
 set num_threads=1
-tran 0.1n 3000n 0 0.5n
+tran 0.1n 3040n 0 0.5n
 
 let vdd_level = v(vdd_source)[0]
 let half = vdd_level / 2
@@ -118,14 +117,29 @@ let lsb = vdd_level / 32
 let ok = 1
 
 * ---------------------------------------------------------------------------
+* sequence cycles
+* ---------------------------------------------------------------------------
+* The macro registers the read of cycle k at the rising edge at
+* 20 ns + k * 40 ns. The last offset step is read in cycle 16, the trimmed
+* words (0, 0) and (0, 1) in cycles 53 and 54, and the ripple reads take
+* cycles 58 to 73, word (0, 0) in the even ones and word (1, 0) in the odd.
+let offset_cycle = 16
+let zero_cycle = 53
+let one_cycle = 54
+let ripple_first = 58
+let ripple_last = 73
+
+* ---------------------------------------------------------------------------
 * sequence landed: trim done, no trim fail, ripple reads all correct
 * ---------------------------------------------------------------------------
-meas tran done_at find v(s_done) at=2990n
-meas tran fail_at find v(s_fail) at=2990n
-meas tran miss_at find v(s_miss) at=2990n
+let end_at = 20n + (ripple_last + 1) * 40n + 10n
+meas tran done_at find v(s_done) at=$&end_at
+meas tran fail_at find v(s_fail) at=$&end_at
+meas tran miss_at find v(s_miss) at=$&end_at
+let edge = 20n + ripple_last * 40n - 1n
 let sae_last = -1
-meas tran sae_last when v(xm.sae)=$&half rise=1 td=2899n
-if sae_last < 2899n
+meas tran sae_last when v(xm.sae)=$&half rise=1 td=$&edge
+if sae_last < edge
   echo "read: no sense instant in the last ripple read"
   let ok = 0
 end
@@ -143,171 +157,88 @@ if miss_at > half
 end
 
 * ---------------------------------------------------------------------------
-* offset of each sense amplifier by bisection
+* sense instant of a cycle
 * ---------------------------------------------------------------------------
-* The last bisection read, in cycle 15, lies within 2 mV of the trip
-* point; the offset is INP - INN at its sense instant.
-let last_at = -1
-meas tran last_at when v(xm.sae)=$&half rise=1 td=619n
-if last_at < 619n
-  let last_at = 1
-end
-if last_at > 635n
-  echo "read: no sense instant in cycle 15"
-  let ok = 0
-end
-meas tran in_last find v(xm.xg0.muxout) at=$&last_at
-meas tran ref_last find v(xm.ref) at=$&last_at
-let offset0 = in_last - ref_last
-let offset_mv = offset0 * 1e3
-echo "offset0_mv = $&offset_mv"
-meas tran in_last find v(xm.xg1.muxout) at=$&last_at
-meas tran ref_last find v(xm.ref) at=$&last_at
-let offset1 = in_last - ref_last
-let offset_mv = offset1 * 1e3
-echo "offset1_mv = $&offset_mv"
-meas tran in_last find v(xm.xg2.muxout) at=$&last_at
-meas tran ref_last find v(xm.ref) at=$&last_at
-let offset2 = in_last - ref_last
-let offset_mv = offset2 * 1e3
-echo "offset2_mv = $&offset_mv"
-meas tran in_last find v(xm.xg3.muxout) at=$&last_at
-meas tran ref_last find v(xm.ref) at=$&last_at
-let offset3 = in_last - ref_last
-let offset_mv = offset3 * 1e3
-echo "offset3_mv = $&offset_mv"
-
-* ---------------------------------------------------------------------------
-* balance at the trimmed code, no ripple
-* ---------------------------------------------------------------------------
-* Reads are found by their cycle: the macro registers read k at the rising
-* edge at 20 ns + k * 40 ns. Word (0, 0) is read in cycle 52, word (0, 1) in
-* cycle 53, and the ripple reads take cycles 57 to 72.
-let balance = 0
-let loss = 0
-let residue = 0
-let zero_at = -1
-let one_at = -1
-meas tran zero_at when v(xm.sae)=$&half rise=1 td=2099n
-meas tran one_at when v(xm.sae)=$&half rise=1 td=2139n
-if zero_at < 2099n
-  let zero_at = 1
-end
-if one_at < 2139n
-  let one_at = 1
-end
-if zero_at > 2115n
-  echo "read: no sense instant in cycle 52"
-  let ok = 0
-end
-if one_at > 2155n
-  echo "read: no sense instant in cycle 53"
-  let ok = 0
-end
-meas tran in_zero find v(xm.xg0.muxout) at=$&zero_at
-meas tran ref_zero find v(xm.ref) at=$&zero_at
-meas tran in_one find v(xm.xg0.muxout) at=$&one_at
-meas tran ref_one find v(xm.ref) at=$&one_at
-let gap = abs((in_zero - ref_zero) - (ref_one - in_one)) / lsb
-let balance = max(balance, gap)
-let loss = max(loss, (vdd_level - in_zero) / lsb)
-let residue = max(residue, in_one / lsb)
-meas tran in_zero find v(xm.xg1.muxout) at=$&zero_at
-meas tran ref_zero find v(xm.ref) at=$&zero_at
-meas tran in_one find v(xm.xg1.muxout) at=$&one_at
-meas tran ref_one find v(xm.ref) at=$&one_at
-let gap = abs((in_zero - ref_zero) - (ref_one - in_one)) / lsb
-let balance = max(balance, gap)
-let loss = max(loss, (vdd_level - in_zero) / lsb)
-let residue = max(residue, in_one / lsb)
-meas tran in_zero find v(xm.xg2.muxout) at=$&zero_at
-meas tran ref_zero find v(xm.ref) at=$&zero_at
-meas tran in_one find v(xm.xg2.muxout) at=$&one_at
-meas tran ref_one find v(xm.ref) at=$&one_at
-let gap = abs((in_zero - ref_zero) - (ref_one - in_one)) / lsb
-let balance = max(balance, gap)
-let loss = max(loss, (vdd_level - in_zero) / lsb)
-let residue = max(residue, in_one / lsb)
-meas tran in_zero find v(xm.xg3.muxout) at=$&zero_at
-meas tran ref_zero find v(xm.ref) at=$&zero_at
-meas tran in_one find v(xm.xg3.muxout) at=$&one_at
-meas tran ref_one find v(xm.ref) at=$&one_at
-let gap = abs((in_zero - ref_zero) - (ref_one - in_one)) / lsb
-let balance = max(balance, gap)
-let loss = max(loss, (vdd_level - in_zero) / lsb)
-let residue = max(residue, in_one / lsb)
-
-* ---------------------------------------------------------------------------
-* margin and access under ripple, a 0 then a 1 at each of eight phases
-* ---------------------------------------------------------------------------
-let margin = 10
-let access = 0
-let cycle = 57
-while cycle <= 72
-  let one = (cycle - 57) % 2
-  let edge = 20n + cycle * 40n - 1n
-  let rwl_at = -1
+* The first SAE rise after the cycle's edge; a cycle with none within 15 ns
+* voids the figures.
+let sense_of = vector(80)
+foreach cycle 16 53 54 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73
+  let edge = 20n + $cycle * 40n - 1n
   let sense_at = -1
-  meas tran rwl_at when v(xm.rwl0)=$&half rise=1 td=$&edge
   meas tran sense_at when v(xm.sae)=$&half rise=1 td=$&edge
   if sense_at < edge
     let sense_at = 1
   end
+  if sense_at - edge > 15n
+    echo "read: no sense instant in cycle $cycle"
+    let ok = 0
+  end
+  let sense_of[$cycle] = sense_at
+end
+
+* ---------------------------------------------------------------------------
+* offset of each sense amplifier, then balance at the trimmed code
+* ---------------------------------------------------------------------------
+* The last bisection step lies within 2 mV of the trip point, so the offset
+* is INP - INN at its sense instant. The balance takes the trimmed code
+* without ripple.
+let offset = vector(4)
+let balance = 0
+let loss = 0
+let residue = 0
+let last_at = sense_of[offset_cycle]
+let zero_at = sense_of[zero_cycle]
+let one_at = sense_of[one_cycle]
+foreach group 0 1 2 3
+  meas tran in_last find v(xm.xg$group.muxout) at=$&last_at
+  meas tran ref_last find v(xm.ref) at=$&last_at
+  let offset[$group] = in_last - ref_last
+  let offset_mv = offset[$group] * 1e3
+  echo "offset_group$group = $&offset_mv"
+  meas tran in_zero find v(xm.xg$group.muxout) at=$&zero_at
+  meas tran ref_zero find v(xm.ref) at=$&zero_at
+  meas tran in_one find v(xm.xg$group.muxout) at=$&one_at
+  meas tran ref_one find v(xm.ref) at=$&one_at
+  let gap = abs((in_zero - ref_zero) - (ref_one - in_one)) / lsb
+  let balance = max(balance, gap)
+  let loss = max(loss, (vdd_level - in_zero) / lsb)
+  let residue = max(residue, in_one / lsb)
+end
+
+* ---------------------------------------------------------------------------
+* margin and access under ripple, a 0 then a 1 at each of eight phases
+* ---------------------------------------------------------------------------
+let rwl_either = v(xm.rwl0) + v(xm.rwl1)
+let margin = 10
+let access = 0
+let cycle = ripple_first
+while cycle <= ripple_last
+  let one = (cycle - ripple_first) % 2
+  let edge = 20n + cycle * 40n - 1n
+  let sense_at = sense_of[cycle]
+  let rwl_at = -1
+  meas tran rwl_at when rwl_either=$&half rise=1 td=$&edge
   if rwl_at < edge
     let rwl_at = 1
   end
-  if sense_at - edge > 15n
-    echo "read: no sense instant in cycle $&cycle"
-    let ok = 0
-  end
   if rwl_at - edge > 5n
-    echo "read: RWL0 did not rise in cycle $&cycle"
+    echo "read: neither RWL0 nor RWL1 rose in cycle $&cycle"
     let ok = 0
   end
-  meas tran in_sense find v(xm.xg0.muxout) at=$&sense_at
-  meas tran ref_sense find v(xm.ref) at=$&sense_at
-  let signed = (1 - 2 * one) * (in_sense - ref_sense) - abs(offset0)
-  let margin = min(margin, signed)
-  let dout_at = -1
-  meas tran dout_at when v(DOUT0)=$&half cross=1 td=$&rwl_at
-  if dout_at < rwl_at
-    echo "read: DOUT0 did not switch in cycle $&cycle"
-    let ok = 0
+  foreach group 0 1 2 3
+    meas tran in_sense find v(xm.xg$group.muxout) at=$&sense_at
+    meas tran ref_sense find v(xm.ref) at=$&sense_at
+    let signed = (1 - 2 * one) * (in_sense - ref_sense) - abs(offset[$group])
+    let margin = min(margin, signed)
+    let dout_at = -1
+    meas tran dout_at when v(DOUT$group)=$&half cross=1 td=$&rwl_at
+    if dout_at < rwl_at
+      echo "read: DOUT$group did not switch in cycle $&cycle"
+      let ok = 0
+      let dout_at = rwl_at
+    end
+    let access = max(access, dout_at - rwl_at)
   end
-  let access = max(access, dout_at - rwl_at)
-  meas tran in_sense find v(xm.xg1.muxout) at=$&sense_at
-  meas tran ref_sense find v(xm.ref) at=$&sense_at
-  let signed = (1 - 2 * one) * (in_sense - ref_sense) - abs(offset1)
-  let margin = min(margin, signed)
-  let dout_at = -1
-  meas tran dout_at when v(DOUT1)=$&half cross=1 td=$&rwl_at
-  if dout_at < rwl_at
-    echo "read: DOUT1 did not switch in cycle $&cycle"
-    let ok = 0
-  end
-  let access = max(access, dout_at - rwl_at)
-  meas tran in_sense find v(xm.xg2.muxout) at=$&sense_at
-  meas tran ref_sense find v(xm.ref) at=$&sense_at
-  let signed = (1 - 2 * one) * (in_sense - ref_sense) - abs(offset2)
-  let margin = min(margin, signed)
-  let dout_at = -1
-  meas tran dout_at when v(DOUT2)=$&half cross=1 td=$&rwl_at
-  if dout_at < rwl_at
-    echo "read: DOUT2 did not switch in cycle $&cycle"
-    let ok = 0
-  end
-  let access = max(access, dout_at - rwl_at)
-  meas tran in_sense find v(xm.xg3.muxout) at=$&sense_at
-  meas tran ref_sense find v(xm.ref) at=$&sense_at
-  let signed = (1 - 2 * one) * (in_sense - ref_sense) - abs(offset3)
-  let margin = min(margin, signed)
-  let dout_at = -1
-  meas tran dout_at when v(DOUT3)=$&half cross=1 td=$&rwl_at
-  if dout_at < rwl_at
-    echo "read: DOUT3 did not switch in cycle $&cycle"
-    let ok = 0
-  end
-  let access = max(access, dout_at - rwl_at)
   let cycle = cycle + 1
 end
 

@@ -4,6 +4,7 @@ GAMET retention: stored ones read 10 us and 100 us after writing
 * ---------------------------------------------------------------------------
 
 .include $ROOT/macro/gamet_bitline.spice
+.include $ROOT/macro/gamet_outer.spice
 .include $ROOT/macro/gamet_group.spice
 .include $ROOT/macro/gamet_macro.spice
 .include $ROOT/benches/macro_pins.inc

@@ -4,6 +4,7 @@ GAMET standby: supply current in standby with CLK stopped
 * ---------------------------------------------------------------------------
 
 .include $ROOT/macro/gamet_bitline.spice
+.include $ROOT/macro/gamet_outer.spice
 .include $ROOT/macro/gamet_group.spice
 .include $ROOT/macro/gamet_macro.spice
 .include $ROOT/benches/macro_pins.inc

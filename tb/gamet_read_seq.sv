@@ -18,6 +18,7 @@ module gamet_read_seq (
   localparam int RIPPLE_READS  = 16;
   localparam int OFFSET_STEPS  = 7;
   localparam logic [15:0] ROW0 = 16'hAAAA;
+  localparam logic [15:0] ROW1 = 16'h5555;
 
   logic       clk;
   logic [3:0] dout;
@@ -48,6 +49,7 @@ module gamet_read_seq (
   logic       we;
   logic       re;
   logic [1:0] cs;
+  logic       row;
   logic       expect_one;
   logic       issued;
   logic       issued_one;
@@ -69,6 +71,7 @@ module gamet_read_seq (
       we          <= 1'b0;
       re          <= 1'b0;
       cs          <= '0;
+      row         <= 1'b0;
       expect_one  <= 1'b0;
       issued      <= 1'b0;
       issued_one  <= 1'b0;
@@ -97,13 +100,18 @@ module gamet_read_seq (
           end
         end
 
+        // checkerboard rows 0 and 1
         WRITE: begin
-          we          <= 1'b0;
-          re          <= 1'b1;
-          cs          <= 2'd0;
-          force_input <= 1'b1;
-          count       <= '0;
-          phase       <= OFFSET;
+          row <= 1'b1;
+          if (row) begin
+            we          <= 1'b0;
+            re          <= 1'b1;
+            row         <= 1'b0;
+            cs          <= 2'd0;
+            force_input <= 1'b1;
+            count       <= '0;
+            phase       <= OFFSET;
+          end
         end
 
         // Bisection on INP - INN of every sense amplifier at once, 1 mV a code, with
@@ -133,10 +141,11 @@ module gamet_read_seq (
           end
         end
 
-        // alternate word (0, 0) and word (0, 1)
+        // alternate word (0, 0) and word (1, 0), both on column 4g
         RIPPLE: begin
           re         <= 1'b1;
-          cs         <= {1'b0, count[0]};
+          row        <= count[0];
+          cs         <= 2'd0;
           expect_one <= count[0];
           count      <= count + 1'b1;
           if (count == 6'(RIPPLE_READS - 1)) begin
@@ -163,10 +172,10 @@ module gamet_read_seq (
   assign #0.5 pins = {
     we,
     in_trim ? trim_re : re,
-    in_trim ? trim_a  : 4'd0,
+    in_trim ? trim_a  : {3'd0, row},
     in_trim ? trim_cs : cs,
     trim_code,
-    ROW0,
+    (we && row) ? ROW1 : ROW0,
     done,
     fail,
     miss,

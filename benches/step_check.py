@@ -1,0 +1,143 @@
+# ---------------------------------------------------------------------------
+# step_check.py  rerun benches with their time step halved
+# ---------------------------------------------------------------------------
+"""Copies the sign-off configuration with every bench's transient step
+halved, and compares the figures of a normal and a halved run.
+
+    step_check.py write CONFIG FOLDER     halved decks and configuration
+    step_check.py compare NORMAL HALVED   figures of two run folders
+
+A figure passes when it moves by less than LIMIT_PCT, or, for a count, by
+nothing at all. compare exits 1 on any miss and 2 on unreadable input.
+"""
+
+import pathlib
+import re
+import sys
+
+LIMIT_PCT = 2.0
+COUNTS = ("errors", "wrong", "failures", "reads")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+TRAN = re.compile(r"^(\s*tran\s+)(.*)$", re.IGNORECASE)
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class StepError(Exception):
+    pass
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)s?", text.strip(), re.IGNORECASE)
+    if not match:
+        raise StepError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * UNITS.get(match.group(2).lower(), 1.0)
+
+
+def halve_tran(line):
+    """A control-section tran line with its step limit halved.
+
+    With four or more arguments the fourth, the maximum step, is halved;
+    with two, the print step is, which ngspice then takes as its limit.
+    """
+    match = TRAN.match(line)
+    if not match:
+        return line
+    words = match.group(2).split()
+    if len(words) >= 4:
+        index = 3
+    elif len(words) == 2:
+        index = 0
+    else:
+        raise StepError(f"tran line with {len(words)} arguments: {line.strip()}")
+    words[index] = f"{spice_number(words[index]) / 2:.6g}"
+    return match.group(1) + " ".join(words)
+
+
+def halve_deck(text):
+    lines = text.splitlines()
+    halved = [halve_tran(line) for line in lines]
+    if halved == lines:
+        raise StepError("the deck has no tran line")
+    return "\n".join(halved) + "\n"
+
+
+def write(config, folder):
+    config = pathlib.Path(config)
+    folder = pathlib.Path(folder)
+    text = config.read_text()
+    decks = re.findall(r'^deck\s*=\s*"([^"]+)"', text, re.MULTILINE)
+    if not decks:
+        raise StepError(f"{config} names no deck")
+    for deck in decks:
+        target = folder / deck
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(halve_deck(pathlib.Path(deck).read_text()))
+        text = text.replace(f'"{deck}"', f'"{target}"')
+    # planted faults belong to the sign-off run, not to this check
+    text = re.split(r"^\[\[fault\]\]", text, flags=re.MULTILINE)[0]
+    (folder / config.name).write_text(text)
+    return decks
+
+
+def figures(folder):
+    """name = number lines of every log in a run folder, last one wins."""
+    found = {}
+    logs = sorted(pathlib.Path(folder).glob("*.log"))
+    if not logs:
+        raise StepError(f"no log in {folder}")
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                found[match.group(1)] = float(match.group(2))
+    if not found:
+        raise StepError(f"no figure in the logs of {folder}")
+    return found
+
+
+def compare(normal, halved):
+    """Rows of (name, normal, halved, change in percent, passed)."""
+    rows = []
+    for name in sorted(set(normal) | set(halved)):
+        if name == "cpu_s":
+            continue
+        if name not in normal or name not in halved:
+            rows.append((name, normal.get(name), halved.get(name), None, False))
+            continue
+        before, after = normal[name], halved[name]
+        if name in COUNTS:
+            passed = before == after
+            change = 0.0 if passed else None
+        else:
+            scale = max(abs(before), abs(after))
+            change = 0.0 if scale == 0 else 100.0 * abs(after - before) / scale
+            passed = change < LIMIT_PCT
+        rows.append((name, before, after, change, passed))
+    return rows
+
+
+def main(argv):
+    try:
+        if len(argv) == 4 and argv[1] == "write":
+            for deck in write(argv[2], argv[3]):
+                print(f"halved {deck}")
+            return 0
+        if len(argv) == 4 and argv[1] == "compare":
+            rows = compare(figures(argv[2]), figures(argv[3]))
+        else:
+            print(__doc__, file=sys.stderr)
+            return 2
+    except (OSError, StepError) as error:
+        print(f"step_check: {error}", file=sys.stderr)
+        return 2
+    missed = 0
+    for name, before, after, change, passed in rows:
+        shown = "n/a" if change is None else f"{change:.2f} %"
+        print(f"{name:24s} {before!s:>14} {after!s:>14} {shown:>9}  {'ok' if passed else 'MOVED'}")
+        missed += not passed
+    print(f"step_misses = {missed}")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

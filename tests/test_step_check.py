@@ -1,0 +1,79 @@
+# ---------------------------------------------------------------------------
+# test_step_check.py  tests of the step-halving check
+# ---------------------------------------------------------------------------
+import pathlib
+
+import pytest
+
+import step_check
+
+CASES = pathlib.Path(__file__).parent / "cases" / "step_check"
+
+
+def test_max_step_is_halved():
+    assert step_check.halve_tran("tran 0.1n 4.98u 0 0.5n") == "tran 0.1n 4.98u 0 2.5e-10"
+
+
+def test_print_step_is_halved_without_a_limit():
+    assert step_check.halve_tran("  tran 5p 5n") == "  tran 2.5e-12 5n"
+
+
+def test_other_lines_are_kept():
+    assert step_check.halve_tran("meas tran x find v(a) at=1n") == "meas tran x find v(a) at=1n"
+
+
+def test_deck_keeps_everything_but_the_step():
+    text = (CASES / "deck.sp").read_text()
+    halved = step_check.halve_deck(text)
+    assert "tran 0.1n 40n 0 2.5e-10" in halved
+    assert halved.count("\n") == text.count("\n")
+
+
+def test_deck_without_tran_fails():
+    with pytest.raises(step_check.StepError):
+        step_check.halve_deck("title\nR1 a 0 1\n.end\n")
+
+
+def test_tran_with_three_arguments_fails():
+    with pytest.raises(step_check.StepError):
+        step_check.halve_tran("tran 1n 10n 0")
+
+
+def test_garbled_step_fails():
+    with pytest.raises(step_check.StepError):
+        step_check.halve_tran("tran 0.1n 10n 0 fast")
+
+
+def test_figures_from_logs():
+    found = step_check.figures(CASES / "normal")
+    assert found == {"read_pj": 5.0, "margin_mv": 700.0, "errors": 0.0, "cpu_s": 12.0}
+
+
+def test_folder_without_logs_fails():
+    with pytest.raises(step_check.StepError):
+        step_check.figures(CASES / "empty")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_compare_in_both_orders(order):
+    normal = step_check.figures(CASES / "normal")
+    halved = step_check.figures(CASES / "halved")
+    if order:
+        normal, halved = halved, normal
+    rows = {row[0]: row for row in step_check.compare(normal, halved)}
+    assert "cpu_s" not in rows
+    assert rows["read_pj"][3] == pytest.approx(1.575, abs=0.01)
+    assert rows["read_pj"][4]
+    assert rows["margin_mv"][3] == pytest.approx(1.4286, abs=0.01)
+    assert rows["margin_mv"][4]
+    assert not rows["errors"][4]
+
+
+def test_a_move_of_two_percent_misses():
+    rows = step_check.compare({"access_ns": 5.0}, {"access_ns": 5.2})
+    assert not rows[0][4]
+
+
+def test_a_figure_missing_on_one_side_misses():
+    rows = step_check.compare({"margin_mv": 700.0}, {})
+    assert rows == [("margin_mv", 700.0, None, None, False)]
