@@ -1,8 +1,19 @@
 # ---------------------------------------------------------------------------
 # gamet_column.tcl  drawn read column on the kit's device generators
 # ---------------------------------------------------------------------------
-# Run from the project root:
+# From the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gamet_column.tcl
+
+# Magic exits with status 0 after an error in its script, so the script runs
+# itself under catch and exits with 1 instead.
+if {![info exists column_guarded]} {
+    set column_guarded 1
+    if {[catch {source [info script]} problem]} {
+        puts stderr "gamet_column.tcl: $problem"
+        exit 1
+    }
+    quit -noprompt
+}
 
 set top      gamet_column
 set out_dir  build/layout
@@ -17,7 +28,7 @@ snap internal
 # Shapes
 # ===========================================================================
 
-# Magic's internal unit is 5 nm with the kit's magicrc.
+# Magic's internal unit is 5 nm with the kit's magicrc
 proc nm {um} {
     return [expr {int(round($um * 200.0))}]
 }
@@ -39,67 +50,75 @@ proc mcon_at {x y} {
     centred mcon $x $y 0.17 0.17
 }
 
-# metal 1 to metal 2; each metal runs on past the cut along its own direction
-proc via1_at {x y {m1_dir v} {m2_dir v}} {
+# metal 1 to metal 2, each metal running on past the cut along its own direction
+proc via1_at {x y {m1_direction v} {m2_direction v}} {
     set size(v) {0.26 0.32}
     set size(h) {0.32 0.26}
-    centred m1 $x $y {*}$size($m1_dir)
-    centred m2 $x $y {*}$size($m2_dir)
+    centred m1   $x $y {*}$size($m1_direction)
+    centred m2   $x $y {*}$size($m2_direction)
     centred via1 $x $y 0.26 0.26
 }
 
 # metal 2 to metal 3
-proc via2_at {x y {dir h}} {
-    if {$dir eq "v"} {set size {0.28 0.37}} else {set size {0.37 0.28}}
-    centred m2 $x $y {*}$size
-    centred m3 $x $y 0.34 0.34
+proc via2_at {x y {m2_direction h}} {
+    set size(v) {0.28 0.37}
+    set size(h) {0.37 0.28}
+    centred m2   $x $y {*}$size($m2_direction)
+    centred m3   $x $y 0.34 0.34
     centred via2 $x $y 0.28 0.28
 }
 
 proc pin {name layer x y} {
     centred $layer $x $y 0.14 0.14
-    box values [nm [expr {$x - 0.07}]] [nm [expr {$y - 0.07}]] [nm [expr {$x + 0.07}]] [nm [expr {$y + 0.07}]]
     label $name c $layer
+}
+
+proc edit {name} {
+    set ::editing $name
+    load $name
 }
 
 # ===========================================================================
 # Transistors
 # ===========================================================================
-# Every transistor is one cell drawn by the kit's generator, without a guard
-# ring. The cell's origin sits at the middle of its gate in x, and the
-# generator shifts the diffusion in y when only one gate contact is drawn.
+# Every transistor is a cell of its own, drawn by the kit's generator without
+# a guard ring. The cell's origin lies at the middle of its gates in x. With
+# gate contacts on one side only, the generator moves the diffusion off the
+# origin by half the contact's reach, rounded outwards to the 5 nm grid.
 
 proc tag {value} {
     return [string map {. p} [format %g $value]]
 }
 
-# kind nfet or pfet, contacts "top", "bottom" or "both", vias {drain source gate}
-proc transistor {kind w l nf {contacts top} {vias {100 100 100}}} {
+# model as in the schematic without sky130_fd_pr__, contacts top, bottom or both,
+# vias {drain source gate} in percent of each contact
+proc transistor {model w l nf {contacts top} {vias {100 100 100}}} {
     global transistors
-    set name [format "%s_w%s_l%s_n%d_%s_%s" $kind [tag $w] [tag $l] $nf $contacts [join $vias ""]]
+    set name [format "%s_w%s_l%s_n%d_%s_%s" $model [tag $w] [tag $l] $nf $contacts [join $vias ""]]
     if {[info exists transistors($name)]} {
         return $name
     }
+
+    # below 0.26 um the generator staggers the gate contacts of neighbouring fingers
     if {$l < 0.26 && $nf > 1} {
-        error "$name: the generator staggers gate contacts below 0.26 um, draw single fingers"
+        error "$name: draw gates shorter than 0.26 um as single fingers"
     }
-    set topc [expr {$contacts ne "bottom"}]
-    set botc [expr {$contacts ne "top"}]
     lassign $vias drain source gate
-    set generator sky130::sky130_fd_pr__${kind}_01v8
+    set generator sky130::sky130_fd_pr__$model
     set params [dict merge [${generator}_defaults] [list w $w l $l nf $nf guard 0 \
-        topc $topc botc $botc viadrn $drain viasrc $source viagate $gate]]
+        topc [expr {$contacts ne "bottom"}] botc [expr {$contacts ne "top"}] \
+        viadrn $drain viasrc $source viagate $gate]]
     load $name
     ${generator}_draw $params
     load $::editing
 
-    # geometry for routing, in the cell's own coordinates
-    set gate_to_contact [expr {$kind eq "pfet" ? 0.32 : 0.275}]
-    set shift [expr {ceil(($gate_to_contact + 0.035) * 100.0 - 1e-6) / 200.0}]
+    # geometry in the cell's coordinates
+    set reach [expr {[string index $model 0] eq "p" ? 0.32 : 0.275}]
+    set shift [expr {ceil(($reach + 0.035) * 100.0 - 1e-6) / 200.0}]
     switch $contacts {
-        top    {set centre [expr {-$shift}]}
-        bottom {set centre $shift}
-        both   {set centre 0.0}
+        top    {set centre [expr {-$shift}]; set pad [expr {-$shift + $w / 2.0 + $reach}]}
+        bottom {set centre $shift;           set pad [expr {$shift - $w / 2.0 - $reach}]}
+        both   {set centre 0.0;              set pad [expr {$w / 2.0 + $reach}]}
     }
     set pitch [expr {$l + 0.29}]
     set gates {}
@@ -108,13 +127,12 @@ proc transistor {kind w l nf {contacts top} {vias {100 100 100}}} {
     }
     set diffusions {}
     for {set i 0} {$i <= $nf} {incr i} {
-        lappend diffusions [expr {[lindex $gates 0] - $pitch / 2.0 + $i * $pitch}]
+        lappend diffusions [expr {[lindex $gates 0] + ($i - 0.5) * $pitch}]
     }
-    set transistors($name) [dict create kind $kind w $w l $l nf $nf \
-        centre $centre pad [expr {$centre + $w / 2.0 + $gate_to_contact}] \
+    set transistors($name) [dict create w $w centre $centre pad $pad \
         gates $gates diffusions $diffusions \
         left [expr {[lindex $diffusions 0] - 0.145}] right [expr {[lindex $diffusions end] + 0.145}] \
-        reach [expr {$w / 2.0 + $gate_to_contact + 0.165}]]
+        height [expr {$w + $reach + 0.165}]]
     return $name
 }
 
@@ -123,7 +141,7 @@ proc shape {name key} {
     return [dict get $transistors($name) $key]
 }
 
-# place a transistor cell with the middle of its diffusion at (x, y); flip v turns it upside down
+# a transistor cell with the middle of its diffusion at (x, y), upside down with flip v
 proc place {name x y {flip ""}} {
     set centre [shape $name centre]
     if {$flip eq "v"} {
@@ -137,7 +155,7 @@ proc place {name x y {flip ""}} {
 # Schematic
 # ===========================================================================
 # The periphery is drawn from the schematic's own devices, so a resized
-# device needs no edit here. Only the floorplan table below names them.
+# device needs no edit here. Only the floorplan below names them.
 
 proc read_subcircuits {files} {
     set found [dict create]
@@ -156,6 +174,7 @@ proc read_subcircuits {files} {
             }
         }
         close $handle
+
         set current ""
         foreach line $lines {
             set words [regexp -all -inline {\S+} $line]
@@ -186,55 +205,52 @@ proc read_subcircuits {files} {
     return $found
 }
 
-# devices of the listed instances of the column, with nets named as in the column
+# transistors of the listed instances, with nets named as in the column
 proc periphery_devices {subcircuits column instances} {
     set devices [dict create]
     foreach element [dict get $subcircuits $column elements] {
-        lassign $element instance nodes model params
+        lassign $element instance nodes subcircuit
         if {$instance ni $instances} {
             continue
         }
         set map [dict create]
-        foreach port [dict get $subcircuits $model ports] node $nodes {
+        foreach port [dict get $subcircuits $subcircuit ports] node $nodes {
             dict set map $port $node
         }
-        foreach device [dict get $subcircuits $model elements] {
+        foreach device [dict get $subcircuits $subcircuit elements] {
             lassign $device name terminals kit sizes
-            if {![regexp {sky130_fd_pr__([np]fet)_01v8$} $kit -> kind]} {
-                error "$instance/$name: no generator for $kit"
+            if {![regexp {^sky130_fd_pr__(([np])fet_01v8(_lvt|_hvt)?)$} $kit -> model polarity]} {
+                error "$instance/$name: no generator is used for $kit"
+            }
+            if {[dict exists $sizes m] || ([dict exists $sizes nf] && [dict get $sizes nf] != 1)} {
+                error "$instance/$name: give fingers in the floorplan, not as nf or m"
             }
             set nets {}
             foreach terminal $terminals {
                 lappend nets [expr {[dict exists $map $terminal] ? [dict get $map $terminal] : "$instance/$terminal"}]
             }
-            set nf [expr {[dict exists $sizes nf] ? [dict get $sizes nf] : 1}]
-            if {$nf != 1 || [dict exists $sizes m]} {
-                error "$instance/$name: nf and m are not drawn"
-            }
             lassign $nets drain gate source body
-            if {$body ne [expr {$kind eq "nfet" ? "VSS" : "VDD"}]} {
-                error "$instance/$name: body on $body, only VSS and VDD are tapped"
+            set supply [expr {$polarity eq "n" ? "VSS" : "VDD"}]
+            if {$body ne $supply} {
+                error "$instance/$name: body on $body, but only $supply is tapped"
             }
-            dict set devices "$instance/$name" [dict create kind $kind \
-                drain $drain gate $gate source $source \
-                w [dict get $sizes w] l [dict get $sizes l]]
+            dict set devices $instance/$name [dict create model $model kind ${polarity}fet \
+                drain $drain gate $gate source $source w [dict get $sizes w] l [dict get $sizes l]]
         }
     }
     return $devices
 }
 
-proc edit {name} {
-    set ::editing $name
-    load $name
-}
+set subcircuits [read_subcircuits [glob cells/*.spice]]
 
 # ===========================================================================
 # Bit cell
 # ===========================================================================
-# One 3T1D cell a row. The word lines cross it in metal 1, WBL, RBL and the
-# two VSS shields run down it in metal 2, and the cell's own substrate tap
-# feeds the right-hand shield. Device sizes are checked against the
-# schematic because the placements below are worked out for them.
+# One 3T1D cell a row. The word lines cross it in metal 1, while WBL, RBL
+# and the two VSS shields run down it in metal 2, RBL with a shield on each
+# side. The cell's own substrate tap feeds the right-hand shield. The
+# placements are worked out for these sizes, so the schematic is checked
+# against them.
 
 set cell_width  5.71
 set cell_height 2.76
@@ -253,10 +269,9 @@ set bit_devices {
     XMD {0.6  0.3}
 }
 
-set subcircuits [read_subcircuits [glob cells/*.spice]]
 foreach element [dict get $subcircuits gamet_cell elements] {
-    lassign $element name nodes model sizes
-    if {![dict exists $bit_devices $name]} {
+    lassign $element name nodes kit sizes
+    if {![dict exists $bit_devices $name] || $kit ne "sky130_fd_pr__nfet_01v8"} {
         error "gamet_cell $name is not in the drawn bit cell"
     }
     lassign [dict get $bit_devices $name] w l
@@ -268,16 +283,16 @@ foreach element [dict get $subcircuits gamet_cell elements] {
 edit gamet_bit
 
 # write device: WBL on the left, SN on the right, WWL contact below
-place [transistor nfet 0.42 1 1 bottom {100 0 100}] 0.94 0.735
+place [transistor nfet_01v8 0.42 1 1 bottom {100 0 100}] 0.94 0.735
 
 # gated diode: both ends on RWL, gate on SN
-place [transistor nfet 0.6 0.3 1 top {100 100 0}] 2.25 1.75
+place [transistor nfet_01v8 0.6 0.3 1 top {100 100 0}] 2.25 1.75
 
 # read drive: VSS on the left, X on the right, gate on SN
-place [transistor nfet 1.5 0.3 1 top {100 0 0}] 3.45 1.3
+place [transistor nfet_01v8 1.5 0.3 1 top {100 0 0}] 3.45 1.3
 
 # read select: X on the left, RBL on the right, gate on RWL
-place [transistor nfet 1 0.15 1 top {0 100 100}] 4.6 1.675
+place [transistor nfet_01v8 1 0.15 1 top {0 100 100}] 4.6 1.675
 
 # word lines
 rect m1 0 [expr {$wwl_y - 0.115}] $cell_width [expr {$wwl_y + 0.115}]
@@ -310,8 +325,8 @@ via1_at $vss_r_x 1.0
 # Array
 # ===========================================================================
 # Rows are stacked without mirroring, row 0 at the bottom next to the
-# periphery. The word lines are labelled at the column's left edge so that
-# columns can abut.
+# periphery. The word lines reach both edges and are labelled at the left
+# one, so that columns can abut.
 
 set rows 16
 set array_height [expr {$rows * $cell_height}]
@@ -332,11 +347,12 @@ pin RBL m2 $rbl_x [expr {$array_height - 0.2}]
 # ===========================================================================
 # Periphery floorplan
 # ===========================================================================
-# Rows from the array down. A row holds one kind of transistor and faces its
-# gate contacts up or down. Each strip is one generator cell: its instance,
-# then one entry a finger naming the device (- is a dummy finger, tied off
-# to the row's supply). A device's fingers share its width equally. Taps
-# are ntap or ptap.
+# Rows from the array down: precharge and mux switch inside the column's
+# width, then the sense amplifier. A row holds one polarity and faces its
+# gate contacts up or down. Each strip is one generator cell, given as its
+# instance followed by one entry a finger naming the device, where - is a
+# dummy finger tied to the row's supply. A device's fingers share its width
+# equally. ntap and ptap are well and substrate taps.
 
 set floorplan {
     {pfet up   {ntap} {XPRE XMP} {XMUX XMP}}
@@ -358,16 +374,16 @@ set floorplan {
                {ntap}}
 }
 
-# nets whose tracks lie between two supply tracks wherever they run sideways
+# nets whose tracks run between two supply tracks
 set shielded {RBL MUXOUT REF}
 
 # ===========================================================================
 # Periphery placement
 # ===========================================================================
-# Every contact is brought up to metal 1 by the generator and runs straight
-# to a metal 2 track beside its row, gates to one side and diffusions to the
-# other. Nets that reach more than one band of tracks join on a vertical
-# metal 3 line.
+# The generator brings every contact up to metal 1, and each contact runs
+# straight to a metal 2 track in the band beside its row, gates on one side
+# and diffusions on the other. A net that reaches more than one band joins
+# on a vertical metal 3 line.
 
 set track_pitch  0.44
 set track_height 0.30
@@ -384,7 +400,7 @@ foreach row $floorplan {
     foreach strip [lrange $row 2 end] {
         foreach finger [lrange $strip 1 end] {
             if {$finger ne "-"} {
-                dict incr fingers "[lindex $strip 0]/$finger"
+                dict incr fingers [lindex $strip 0]/$finger
             }
         }
     }
@@ -394,8 +410,13 @@ foreach device [dict keys $devices] {
         error "$device is in the schematic but not in the floorplan"
     }
 }
+foreach device [dict keys $fingers] {
+    if {![dict exists $devices $device]} {
+        error "$device is in the floorplan but not in the schematic"
+    }
+}
 
-# diffusion nets of a strip, so that neighbouring fingers share a net
+# diffusion nets of a strip, so that neighbouring fingers share one
 proc strip_diffusions {ends} {
     foreach start [lindex $ends 0] {
         set nets [list $start]
@@ -427,59 +448,58 @@ proc add_contact {band net x} {
     }
 }
 
-# strips left to right in each row
+# strips left to right
 set contacts  [dict create]
-set band_nets [dict create strap VSS]
-set rows_drawn {}
+set band_nets [dict create]
+set rows_placed {}
 set row_index 0
 foreach row $floorplan {
-    set kind   [lindex $row 0]
-    set facing [lindex $row 1]
+    lassign $row kind facing
     set supply [expr {$kind eq "nfet" ? "VSS" : "VDD"}]
+    dict set band_nets gate$row_index {}
+    dict set band_nets diffusion$row_index {}
     set x 0.3
     set items {}
     foreach strip [lrange $row 2 end] {
         if {$items ne {}} {
             set x [expr {$x + $strip_gap}]
         }
-        if {[lindex $strip 0] in {ntap ptap}} {
+        set instance [lindex $strip 0]
+        if {$instance in {ntap ptap}} {
             set centre [expr {$x + 0.145}]
-            lappend items [list tap $centre $supply [lindex $strip 0]]
+            lappend items [list tap $centre $supply $instance]
             add_contact diffusion$row_index $supply $centre
             set x [expr {$x + 0.29}]
             continue
         }
-        set instance [lindex $strip 0]
+
         set gates {}
         set ends {}
-        set width ""
-        set length ""
+        set sizes {}
         foreach finger [lrange $strip 1 end] {
             if {$finger eq "-"} {
                 lappend gates $supply
                 lappend ends [list $supply $supply]
                 continue
             }
-            set device [dict get $devices "$instance/$finger"]
+            set device [dict get $devices $instance/$finger]
             if {[dict get $device kind] ne $kind} {
-                error "$instance/$finger is not an $kind"
+                error "$instance/$finger is no $kind"
             }
-            set finger_width [expr {[dict get $device w] / double([dict get $fingers "$instance/$finger"])}]
-            if {$width eq ""} {
-                set width $finger_width
-                set length [dict get $device l]
-            } elseif {abs($width - $finger_width) > 1e-6 || $length != [dict get $device l]} {
-                error "strip $strip mixes finger sizes"
-            }
+            set width [expr {round(1000.0 * [dict get $device w] / [dict get $fingers $instance/$finger]) / 1000.0}]
+            lappend sizes [list [dict get $device model] $width [dict get $device l]]
             lappend gates [dict get $device gate]
             lappend ends [list [dict get $device drain] [dict get $device source]]
+        }
+        if {[llength [lsort -unique $sizes]] != 1} {
+            error "strip $strip mixes models or finger sizes: [lsort -unique $sizes]"
         }
         set diffusions [strip_diffusions $ends]
         if {$diffusions eq {}} {
             error "strip $strip: neighbouring fingers share no net"
         }
-        set width [expr {round($width * 1000.0) / 1000.0}]
-        set name [transistor $kind $width $length [llength $gates]]
+
+        set name [transistor {*}[lindex $sizes 0] [llength $gates]]
         set origin [expr {$x - [shape $name left]}]
         foreach offset [shape $name gates] net $gates {
             add_contact gate$row_index $net [expr {$origin + $offset}]
@@ -490,56 +510,56 @@ foreach row $floorplan {
         lappend items [list strip $origin $name $gates $diffusions]
         set x [expr {$origin + [shape $name right]}]
     }
-    lappend rows_drawn [list $kind $facing $items $x $supply]
+    lappend rows_placed [list $kind $facing $supply $items $x]
     incr row_index
 }
 
-# bands from the array down: the VSS strap, then each row between its two bands
+# bands from the array down: the VSS strap under the array, then each row between its two bands
 set bands {strap}
-set row_index 0
-foreach row $rows_drawn {
-    if {[lindex $row 1] eq "up"} {
+for {set row_index 0} {$row_index < [llength $rows_placed]} {incr row_index} {
+    if {[lindex $rows_placed $row_index 1] eq "up"} {
         lappend bands gate$row_index row$row_index diffusion$row_index
     } else {
         lappend bands diffusion$row_index row$row_index gate$row_index
     }
-    incr row_index
 }
 
-# a supply track on each side of a shielded net
+# the array's shields and RBL's metal 3 shields land on the strap
+set rbl_shields [list [expr {$rbl_x - 0.7}] [expr {$rbl_x + 0.7}]]
+foreach x [list $vss_l_x $vss_r_x {*}$rbl_shields] {
+    add_contact strap VSS $x
+}
+
+# a band that carries a shielded net gets the row's supply as shield tracks
 set shield_supply [dict create]
-set row_index 0
-foreach row $rows_drawn {
+for {set row_index 0} {$row_index < [llength $rows_placed]} {incr row_index} {
+    set supply [lindex $rows_placed $row_index 2]
     foreach band [list gate$row_index diffusion$row_index] {
-        if {![dict exists $band_nets $band]} {
-            dict set band_nets $band {}
-        }
         foreach net $shielded {
             if {$net in [dict get $band_nets $band]} {
-                dict set shield_supply $band [lindex $row 4]
-                if {[lindex $row 4] ni [dict get $band_nets $band]} {
-                    dict lappend band_nets $band [lindex $row 4]
+                dict set shield_supply $band $supply
+                if {$supply ni [dict get $band_nets $band]} {
+                    dict lappend band_nets $band $supply
                 }
             }
         }
     }
-    incr row_index
 }
 
 # ===========================================================================
 # Spine
 # ===========================================================================
-# One metal 3 line a net, placed near the net's own contacts. RBL comes down
-# from the array on its own line, with a VSS line on each side.
+# Each metal 3 line is placed near the middle of its net's contacts, kept
+# clear of the metal 1 vias on its own tracks. RBL comes down from the array
+# on its own line between two VSS lines.
 
-set taken [list [expr {$rbl_x - 0.7}] $rbl_x [expr {$rbl_x + 0.7}]]
-set spine [dict create RBL $rbl_x]
 set net_bands [dict create]
 dict for {band nets} $band_nets {
     foreach net $nets {
         dict lappend net_bands $net $band
     }
 }
+
 proc contacts_of {net} {
     global contacts net_bands
     set xs {}
@@ -548,28 +568,30 @@ proc contacts_of {net} {
             lappend xs {*}[dict get $contacts "$band $net"]
         }
     }
-    return $xs
+    return [lsort -real $xs]
 }
 
-set spine_nets {}
-foreach net [dict keys $net_bands] {
-    if {$net ne "RBL" && [llength [dict get $net_bands $net]] > 1} {
-        lappend spine_nets [list [expr {$net in $shielded}] [llength [contacts_of $net]] $net]
+set spine [dict create RBL $rbl_x]
+set taken [list $rbl_x {*}$rbl_shields]
+set waiting {}
+dict for {net bands_of_net} $net_bands {
+    if {$net ne "RBL" && [llength $bands_of_net] > 1} {
+        lappend waiting [list [expr {$net in $shielded}] [llength [contacts_of $net]] $net]
     }
 }
-foreach entry [lsort -decreasing -index 1 [lsort -decreasing -index 0 $spine_nets]] {
+foreach entry [lsort -decreasing -index 0 [lsort -decreasing -index 1 $waiting]] {
     set net [lindex $entry 2]
-    set xs [lsort -real [contacts_of $net]]
-    set target [expr {[llength $xs] ? [lindex $xs [expr {[llength $xs] / 2}]] : 0.6}]
+    set xs [contacts_of $net]
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
     for {set step 0} {1} {incr step} {
-        set x [expr {round(($target + ($step % 2 ? 1 : -1) * ($step / 2) * 0.05) * 200.0) / 200.0}]
+        set x [expr {round(200.0 * ($middle + ($step % 2 ? 1 : -1) * ($step / 2) * 0.05)) / 200.0}]
         if {$x < 0.5} continue
         set free 1
         foreach other $taken {
-            if {abs($x - $other) < $spine_pitch - 1e-6} {set free 0; break}
+            if {abs($x - $other) < $spine_pitch - 1e-6} {set free 0}
         }
         foreach via $xs {
-            if {abs($x - $via) < 0.35} {set free 0; break}
+            if {abs($x - $via) < 0.35} {set free 0}
         }
         if {$free} break
     }
@@ -578,10 +600,10 @@ foreach entry [lsort -decreasing -index 1 [lsort -decreasing -index 0 $spine_net
 }
 
 set right_edge $cell_width
-foreach row $rows_drawn {
-    set right_edge [expr {max($right_edge, [lindex $row 3] + 0.3)}]
+foreach row $rows_placed {
+    set right_edge [expr {max($right_edge, [lindex $row 4] + 0.3)}]
 }
-foreach x [dict values $spine] {
+foreach x $taken {
     set right_edge [expr {max($right_edge, $x + 0.5)}]
 }
 set right_edge [expr {ceil($right_edge * 20.0) / 20.0}]
@@ -589,15 +611,17 @@ set right_edge [expr {ceil($right_edge * 20.0) / 20.0}]
 # ===========================================================================
 # Tracks
 # ===========================================================================
-# Each band's tracks are listed from its row outwards: the shielded nets
-# first between supply tracks, then the other nets packed end to end.
+# A band lists its tracks from its row outwards: the shielded nets first,
+# each between two supply tracks, then the other nets packed end to end.
+# A port's first track runs to the left edge for its label.
 
-set labelled {RBL}
 set lanes [dict create]
 set lane_of [dict create]
+set labels [dict create]
 foreach band $bands {
     if {[string match row* $band]} continue
-    set spans {}
+
+    set spans [dict create]
     foreach net [dict get $band_nets $band] {
         set xs [expr {[dict exists $contacts "$band $net"] ? [dict get $contacts "$band $net"] : {}}]
         if {[dict exists $spine $net]} {
@@ -605,89 +629,86 @@ foreach band $bands {
         }
         set left  [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
         set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-        if {$net in $column_ports && $net ni $labelled} {
+        if {$net in $column_ports && $net ne "RBL" && ![dict exists $labels $net]} {
             set left 0
-            lappend labelled $net
+            dict set labels $net $band
         }
-        dict set spans $net [list $left $right]
+        dict set spans $net [list $net $left $right]
     }
 
     set band_lanes {}
     set packed [dict get $band_nets $band]
     if {[dict exists $shield_supply $band]} {
         set supply [dict get $shield_supply $band]
+        set shield [list $supply 0 $right_edge]
         set packed [lsearch -all -inline -not -exact $packed $supply]
-        lappend band_lanes [list [list $supply 0 $right_edge]]
         dict set lane_of "$band $supply" 0
+        lappend band_lanes [list $shield]
         foreach net $shielded {
             if {$net in $packed} {
                 set packed [lsearch -all -inline -not -exact $packed $net]
                 dict set lane_of "$band $net" [llength $band_lanes]
-                lappend band_lanes [list [list $net {*}[dict get $spans $net]]]
-                lappend band_lanes [list [list $supply 0 $right_edge]]
+                lappend band_lanes [list [dict get $spans $net]] [list $shield]
             }
         }
     }
+
+    set first [llength $band_lanes]
     set ordered {}
     foreach net $packed {
-        lappend ordered [list $net {*}[dict get $spans $net]]
+        lappend ordered [dict get $spans $net]
     }
-    set first_packed [llength $band_lanes]
     foreach span [lsort -real -index 1 $ordered] {
-        lassign $span net left right
-        set lane $first_packed
+        lassign $span net left
+        set lane $first
         while {$lane < [llength $band_lanes] && [lindex $band_lanes $lane end 2] + 0.2 > $left} {
             incr lane
         }
         if {$lane == [llength $band_lanes]} {
-            lappend band_lanes [list $span]
-        } else {
-            lset band_lanes $lane [concat [lindex $band_lanes $lane] [list $span]]
+            lappend band_lanes {}
         }
+        lset band_lanes $lane [concat [lindex $band_lanes $lane] [list $span]]
         dict set lane_of "$band $net" $lane
     }
     dict set lanes $band $band_lanes
 }
 
-# heights from the array's bottom edge down; a band above its row lists its lanes bottom up
+# heights from the array's bottom edge down; a band above its row lists its tracks upwards
 set lane_y [dict create]
-set row_baseline [dict create]
+set row_y [dict create]
 set y -0.85
 foreach band $bands {
     if {[string match row* $band]} {
         set row_index [string range $band 3 end]
-        lassign [lindex $rows_drawn $row_index] kind facing items
-        set reach 0.53
+        lassign [lindex $rows_placed $row_index] kind facing supply items
+        set height 0.53
         foreach item $items {
             if {[lindex $item 0] eq "strip"} {
-                set name [lindex $item 2]
-                set reach [expr {max($reach, [shape $name reach] + [shape $name w] / 2.0)}]
+                set height [expr {max($height, [shape [lindex $item 2] height])}]
             }
         }
         if {$facing eq "up"} {
-            set baseline [expr {$y - $reach}]
-            dict set row_baseline $row_index [list $baseline [expr {$baseline - 0.13}] $y]
+            set baseline [expr {$y - $height}]
+            dict set row_y $row_index [list $baseline [expr {$baseline - 0.13}] $y]
             set y [expr {$baseline - 0.13 - $band_gap}]
         } else {
             set baseline [expr {$y - 0.13}]
-            dict set row_baseline $row_index [list $baseline [expr {$baseline - $reach}] $y]
-            set y [expr {$baseline - $reach - $band_gap}]
+            dict set row_y $row_index [list $baseline [expr {$baseline - $height}] $y]
+            set y [expr {$baseline - $height - $band_gap}]
         }
         continue
     }
+
     set count [llength [dict get $lanes $band]]
-    if {$count == 0} continue
-    set index [lsearch $bands $band]
-    set above_row [expr {$band ne "strap" && [string match row* [lindex $bands [expr {$index + 1}]]]}]
+    set next [lindex $bands [expr {[lsearch $bands $band] + 1}]]
+    set above_row [expr {$band ne "strap" && [string match row* $next]}]
     set centre [expr {$y - $track_height / 2.0}]
     for {set i 0} {$i < $count} {incr i} {
-        set lane [expr {$above_row ? $count - 1 - $i : $i}]
-        dict set lane_y "$band $lane" $centre
+        dict set lane_y "$band [expr {$above_row ? $count - 1 - $i : $i}]" $centre
         set centre [expr {$centre - $track_pitch}]
     }
     set y [expr {$centre + $track_pitch - $track_height / 2.0 - $band_gap}]
 }
-set periphery_bottom $y
 
 proc track_y {band net} {
     global lane_y lane_of
@@ -700,36 +721,34 @@ proc track_y {band net} {
 
 edit $top
 
-proc stub {x from track_centre} {
-    # metal 1 from a contact to its track, ending 30 nm past the via
-    set end [expr {$track_centre > $from ? $track_centre + 0.16 : $track_centre - 0.16}]
+# metal 1 from a contact to its track, ending 30 nm past the via
+proc stub {x from track} {
+    set end [expr {$track > $from ? $track + 0.16 : $track - 0.16}]
     rect m1 [expr {$x - 0.13}] $from [expr {$x + 0.13}] $end
-    via1_at $x $track_centre v h
+    via1_at $x $track v h
 }
 
 set row_index 0
-foreach row $rows_drawn {
-    lassign $row kind facing items row_right
-    lassign [dict get $row_baseline $row_index] baseline low high
+foreach row $rows_placed {
+    lassign $row kind facing supply items right
+    lassign [dict get $row_y $row_index] baseline low high
     set sign [expr {$facing eq "up" ? 1 : -1}]
-    set flip [expr {$facing eq "up" ? "" : "v"}]
 
     foreach item $items {
         if {[lindex $item 0] eq "tap"} {
             lassign $item - x net tap
-            set diffusion [expr {$tap eq "ntap" ? "nsd" : "psd"}]
-            set contact [expr {$tap eq "ntap" ? "nsc" : "psc"}]
             set middle [expr {$baseline + $sign * 0.265}]
-            centred $diffusion $x $middle 0.29 0.53
-            centred $contact   $x $middle 0.17 0.29
-            centred li         $x $middle 0.17 0.45
+            centred [expr {$tap eq "ntap" ? "nsd" : "psd"}] $x $middle 0.29 0.53
+            centred [expr {$tap eq "ntap" ? "nsc" : "psc"}] $x $middle 0.17 0.29
+            centred li $x $middle 0.17 0.45
             mcon_at $x $middle
             stub $x $middle [track_y diffusion$row_index $net]
             continue
         }
+
         lassign $item - origin name gates diffusions
         set w [shape $name w]
-        place $name $origin [expr {$baseline + $sign * $w / 2.0}] $flip
+        place $name $origin [expr {$baseline + $sign * $w / 2.0}] [expr {$facing eq "up" ? "" : "v"}]
         set pad [expr {$baseline + $sign * ($w / 2.0 + [shape $name pad] - [shape $name centre])}]
         foreach offset [shape $name gates] net $gates {
             stub [expr {$origin + $offset}] $pad [track_y gate$row_index $net]
@@ -740,13 +759,12 @@ foreach row $rows_drawn {
     }
 
     if {$kind eq "pfet"} {
-        rect nwell 0.1 [expr {$low - 0.2}] [expr {$row_right + 0.2}] [expr {$high + 0.2}]
+        rect nwell 0.1 [expr {$low - 0.2}] [expr {$right + 0.2}] [expr {$high + 0.2}]
     }
     incr row_index
 }
 
-# tracks, with their labels at the left edge
-set labelled {RBL}
+# tracks and their labels
 dict for {band band_lanes} $lanes {
     set lane 0
     foreach spans $band_lanes {
@@ -757,38 +775,42 @@ dict for {band band_lanes} $lanes {
             if {[dict exists $spine $net]} {
                 via2_at [dict get $spine $net] $centre
             }
-            if {$net in $column_ports && $net ni $labelled} {
+            if {$left == 0 && [dict exists $labels $net] && [dict get $labels $net] eq $band} {
                 pin $net m2 0.07 $centre
-                lappend labelled $net
+                dict unset labels $net
             }
         }
         incr lane
     }
 }
 
-# metal 3 lines from the top track of each net to its bottom one
+# metal 3 lines from each net's top track to its bottom one
 dict for {net x} $spine {
     set ys {}
     dict for {key centre} $lane_y {
         lassign $key band lane
         foreach span [lindex [dict get $lanes $band] $lane] {
-            if {[lindex $span 0] eq $net} {lappend ys $centre}
+            if {[lindex $span 0] eq $net} {
+                lappend ys $centre
+            }
         }
     }
-    set high [expr {$net eq "RBL" ? -0.45 : [tcl::mathfunc::max {*}$ys]}]
-    rect m3 [expr {$x - 0.17}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.17}] $high
+    set low [tcl::mathfunc::min {*}$ys]
     if {$net eq "RBL"} {
-        set rbl_bottom [tcl::mathfunc::min {*}$ys]
+        set rbl_low $low
+        set high -0.45
+    } else {
+        set high [tcl::mathfunc::max {*}$ys]
     }
+    rect m3 [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high
 }
 
-# array to periphery: RBL drops to metal 3 between two VSS lines, the
-# array's shields join the strap
-set strap_y [dict get $lane_y "strap 0"]
+# RBL drops to metal 3 between two VSS lines, and the array's shields join the strap
+set strap_y [track_y strap VSS]
 rect m2 [expr {$rbl_x - 0.13}] -0.45 [expr {$rbl_x + 0.13}] 0
 via2_at $rbl_x -0.45 v
-foreach x [list [expr {$rbl_x - 0.7}] [expr {$rbl_x + 0.7}]] {
-    rect m3 [expr {$x - 0.17}] $rbl_bottom [expr {$x + 0.17}] -0.3
+foreach x $rbl_shields {
+    rect m3 [expr {$x - 0.17}] $rbl_low [expr {$x + 0.17}] -0.3
     via2_at $x $strap_y
 }
 foreach x [list $vss_l_x $vss_r_x] {
@@ -801,4 +823,6 @@ foreach x [list $vss_l_x $vss_r_x] {
 
 edit $top
 gds write $gds_file
-quit -noprompt
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "wrote %s, %.2f x %.2f um" $gds_file [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
