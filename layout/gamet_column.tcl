@@ -350,9 +350,10 @@ pin RBL m2 $rbl_x [expr {$array_height - 0.2}]
 # Rows from the array down: precharge and mux switch inside the column's
 # width, then the sense amplifier. A row holds one polarity and faces its
 # gate contacts up or down. Each strip is one generator cell, given as its
-# instance followed by one entry a finger naming the device, where - is a
-# dummy finger tied to the row's supply. A device's fingers share its width
-# equally. ntap and ptap are well and substrate taps.
+# instance followed by one entry a finger naming the device. A dummy finger
+# (-) has its gate and both ends on the net of the diffusion beside it, so
+# LVS drops it. A device's fingers share its width equally. ntap and ptap
+# are well and substrate taps.
 
 set floorplan {
     {pfet up   {ntap} {XPRE XMP} {XMUX XMP}}
@@ -416,20 +417,24 @@ foreach device [dict keys $fingers] {
     }
 }
 
-# diffusion nets of a strip, so that neighbouring fingers share one
+# diffusion nets of a strip, so that neighbouring fingers share one; a dummy
+# finger ({}) keeps the net on both its sides
 proc strip_diffusions {ends} {
-    foreach start [lindex $ends 0] {
+    set starts [lsearch -inline -not -exact $ends {}]
+    foreach start $starts {
         set nets [list $start]
         set net $start
         foreach pair $ends {
-            lassign $pair a b
-            if {$net eq $a} {
-                set net $b
-            } elseif {$net eq $b} {
-                set net $a
-            } else {
-                set nets {}
-                break
+            if {$pair ne {}} {
+                lassign $pair a b
+                if {$net eq $a} {
+                    set net $b
+                } elseif {$net eq $b} {
+                    set net $a
+                } else {
+                    set nets {}
+                    break
+                }
             }
             lappend nets $net
         }
@@ -478,8 +483,8 @@ foreach row $floorplan {
         set sizes {}
         foreach finger [lrange $strip 1 end] {
             if {$finger eq "-"} {
-                lappend gates $supply
-                lappend ends [list $supply $supply]
+                lappend gates {}
+                lappend ends {}
                 continue
             }
             set device [dict get $devices $instance/$finger]
@@ -497,6 +502,11 @@ foreach row $floorplan {
         set diffusions [strip_diffusions $ends]
         if {$diffusions eq {}} {
             error "strip $strip: neighbouring fingers share no net"
+        }
+        for {set i 0} {$i < [llength $gates]} {incr i} {
+            if {[lindex $gates $i] eq {}} {
+                lset gates $i [lindex $diffusions $i]
+            }
         }
 
         set name [transistor {*}[lindex $sizes 0] [llength $gates]]
