@@ -189,3 +189,249 @@ In standby at ff and 70 C the macro draws 6.71 uA against the 5 uA stretch
 row. The sense amplifiers leak about 0.27 uA each there, and the registers
 and gates use 0.15 um PMOS devices, which leak about 32 nA/um at ff and 70 C.
 Longer PMOS devices in the always-powered logic are the planned fix.
+
+6. Drawn column
+===============
+
+The read column gamet_column is drawn by layout/gamet_column.tcl in Magic.
+Each transistor is a cell made by the kit's generator (one cell for each
+size), and ``make layout`` writes build/layout/gamet_column.gds. The 16
+cells are stacked above the periphery, row 0 nearest to it. The precharge,
+the mux switch and the sense amplifier are drawn from the devices of the
+schematic through a floorplan table in the script, so a resized device
+needs no edit there.
+
+6.1 Floorplan
+-------------
+
+The column is built from the parts below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Part
+     - Size (um)
+     - Content
+   * - Bit cell
+     - 5.71 x 2.76
+     - write device, gated diode, read drive, read select and a substrate
+       tap
+   * - Array
+     - 5.71 x 44.16
+     - 16 bit cells, one a row, all in the same orientation
+   * - Periphery
+     - 22.35 x 37.21
+     - precharge and mux switch within the column's width (rows 0 and 1),
+       then the sense amplifier (rows 2 to 4)
+   * - Column
+     - 22.35 x 81.37
+     - bounding box, 1818.6 um2
+
+The periphery is about as wide as one column group (4 x 5.71 = 22.84 um),
+so the other three precharge and mux switch pairs of a group have room in
+rows 0 and 1 beside this one. Only the array abuts its neighbours.
+
+The ports are labelled on metal in the top cell, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 40
+
+   * - Ports
+     - Layer
+     - Label
+   * - WWL0 to WWL15, RWL0 to RWL15
+     - metal 1
+     - left edge of each row
+   * - WBL, RBL
+     - metal 2
+     - top of the array
+   * - PRE_B, SEL, SEL_B, MUXOUT, SAE, REF, DOUT, VDD, VSS
+     - metal 2
+     - left edge of the port's first periphery track
+
+6.2 Bit cell and RBL shields
+----------------------------
+
+WWL and RWL cross each cell in metal 1 from edge to edge. WBL, RBL and two
+VSS lines run down the whole array in metal 2, 0.26 um wide, at the places
+given below (from the column's left edge).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Line
+     - x (um)
+     - Joined to
+   * - WBL
+     - 0.295
+     - write device drain
+   * - VSS
+     - 3.155
+     - read drive source
+   * - RBL
+     - 4.82
+     - read select drain
+   * - VSS
+     - 5.41
+     - the cell's substrate tap
+
+RBL thus has a VSS line on each side within the column's pitch, and the
+lines of the next column lie beyond them. Both VSS lines join a metal 2
+VSS strap under the array. In the periphery RBL drops to metal 3 between
+two VSS metal 3 lines, and its metal 2 tracks run between supply tracks, as
+do those of MUXOUT and REF. The coupling of RBL to anything outside the
+column therefore passes its shields, and what remains is in the extraction.
+
+6.3 Sense amplifier and periphery
+---------------------------------
+
+Each periphery row holds one polarity and turns its gate contacts towards a
+band of metal 2 tracks on one side and its diffusions towards a band on the
+other. Each contact runs straight to its track in metal 1, and a net that
+reaches several bands joins on a vertical metal 3 line placed near its
+contacts. Rows 0 and 1 have a tap at their left end, and the rows of the
+sense amplifier one at each end. The rows are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 66
+
+   * - Row
+     - Polarity
+     - Gates
+     - Devices
+   * - 0
+     - PMOS
+     - up
+     - precharge, mux switch PMOS
+   * - 1
+     - NMOS
+     - down
+     - mux switch NMOS
+   * - 2
+     - NMOS
+     - up
+     - input pair XM1 and XM2, XMZ1 and XMZ2, SAE buffer NMOS
+   * - 3
+     - NMOS
+     - down
+     - switches XMS1 and XMS2, latch XM3 and XM4, output stage and keeper
+       NMOS
+   * - 4
+     - PMOS
+     - up
+     - SAE buffer PMOS, reset XMR1 and XMR2, latch XM5 and XM6, XMPU and
+       XMPA, output stage and keeper PMOS
+
+The input pair is one strip of ten fingers of 2 um by 0.45 um in the order
+dummy, XM1, XM1, XM2, XM2, XM2, XM2, XM1, XM1, dummy, so the two devices
+share one centroid and the shared VSS source. A dummy finger has its gate
+and both ends on the net of the diffusion beside it (here VSS), and LVS
+drops it. The other matched and fingered devices are drawn as shown below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Devices
+     - Schematic w / l (um)
+     - Drawn
+   * - XM3, XM4
+     - 6 / 0.4
+     - one strip of four 1.5 um fingers each, side by side in the same
+       orientation
+   * - XM5, XM6
+     - 6 / 0.15
+     - two 3 um fingers each, in the order XM5, XM6, XM6, XM5
+   * - XMPA, XMPU
+     - 4 / 0.15
+     - two 2 um fingers each, in the order XMPA, XMPU, XMPU, XMPA
+   * - XMS1, XMS2
+     - 2.2 / 0.5
+     - one finger each, side by side
+   * - XMB2P, XMB2N
+     - 6 / 0.15, 3 / 0.15
+     - three 2 um fingers, two 1.5 um fingers
+
+The generator staggers the gate contacts of neighbouring fingers below a
+length of 0.26 um, so shorter devices are drawn as separate single fingers.
+LVS merges parallel fingers, and the schematic keeps each device as one
+finger of its whole width. Its ad, as, pd and ps therefore describe one wide
+finger, while the extracted netlist holds the drawn junctions.
+
+When the sense amplifier changes, only the floorplan table is edited. The
+script stops with a message when a schematic device is missing from the
+table, when a strip mixes sizes or models, or when neighbouring fingers
+share no net.
+
+6.4 Sign-off and extraction
+---------------------------
+
+The drawn column was checked with the commands below, which judge it as CI
+does. The extraction is of capacitance only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Check
+     - Command
+     - Result
+   * - DRC
+     - ``signoff run signoff/column.toml --only drc,lvs``
+     - no violation in the kit's KLayout deck and in Magic's full rules
+   * - LVS
+     - same run
+     - 94 devices and 43 ports match
+   * - Extraction
+     - ``signoff extract signoff/column.toml gamet_column``
+     - build/extracted/gamet_column.spice, 192.1 fF of wiring
+
+The extracted wiring capacitance of the two read nets is given below. The
+junctions of the devices on them are in the models and not included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Net
+     - Wiring (fF)
+     - Largest parts (fF)
+   * - RBL
+     - 18.0
+     - VSS 10.95, word lines 2.38, VDD 1.79, cell X nodes 1.67, MUXOUT 0.90
+   * - MUXOUT
+     - 7.6
+     - VSS 4.84, RBL 0.90, VDD 0.85, REF 0.45
+
+``make layout`` takes 0.8 CPU-seconds, the extraction 1.7 and the DRC and
+LVS run 7.1.
+
+6.5 Via pads broke the track spacing
+------------------------------------
+
+In the first periphery the metal 1 to metal 2 vias on the tracks had pads
+0.32 um long across 0.30 um tracks at a 0.44 um pitch, and both decks found
+the metal 2 spacing broken (592 markers in Magic, 150 in KLayout). The
+metal 2 pad of each via now runs along its track.
+
+6.6 RBL and MUXOUT coupled in the periphery
+-------------------------------------------
+
+The first clean periphery put 25.0 fF of wiring on RBL, 5.8 fF of it to
+MUXOUT, and 21.8 fF on MUXOUT, 2.9 fF of it to REF. The tracks of the three
+nets lay side by side across the whole width, and MUXOUT ran down past two
+rows of the sense amplifier to the input pair in the last row. Their tracks
+now lie between supply tracks, the input pair's row sits right under the mux
+switch, and each metal 3 line is placed near the contacts of its net. RBL came down to 18.0 fF and MUXOUT to
+7.6 fF, with 0.90 fF between them and 0.45 fF from MUXOUT to REF.
+
+6.7 Script errors left a stale layout
+-------------------------------------
+
+Magic exits with status 0 after an error in its script. The script now
+deletes the old GDS first and runs itself under catch, so that an error
+exits with status 1 and ``make layout`` fails.

@@ -27,6 +27,7 @@ def main():
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], LAYER_COLOURS))
     view.max_hier()
+    view.set_config("grid-visible", "false")
 
     # a margin of 2% round the cell, height in proportion
     box = view.active_cellview().cell.dbbox()
