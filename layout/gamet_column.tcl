@@ -82,16 +82,18 @@ proc edit {name} {
 # Transistors
 # ===========================================================================
 # Every transistor is a cell of its own, drawn by the kit's generator without
-# a guard ring. The cell's origin lies at the middle of its gates in x. With
-# gate contacts on one side only, the generator moves the diffusion off the
-# origin by half the contact's reach, rounded outwards to the 5 nm grid.
+# a guard ring and with its gate contacts on one side. The cell's origin lies
+# at the middle of its gates in x. In y the generator centres the gates from
+# the contact's far edge to the bare poly end, 0.13 um past the diffusion,
+# so the diffusion sits off the origin by half the difference, rounded
+# outwards to the 5 nm grid.
 
 proc tag {value} {
     return [string map {. p} [format %g $value]]
 }
 
-# model as in the schematic without sky130_fd_pr__, contacts top, bottom or both,
-# vias {drain source gate} in percent of each contact
+# model as in the schematic without sky130_fd_pr__, gate contacts top or
+# bottom, vias {drain source gate} in percent of each contact
 proc transistor {model w l nf {contacts top} {vias {100 100 100}}} {
     global transistors
     set name [format "%s_w%s_l%s_n%d_%s_%s" $model [tag $w] [tag $l] $nf $contacts [join $vias ""]]
@@ -103,23 +105,23 @@ proc transistor {model w l nf {contacts top} {vias {100 100 100}}} {
     if {$l < 0.26 && $nf > 1} {
         error "$name: draw gates shorter than 0.26 um as single fingers"
     }
+    set pmos [expr {[string index $model 0] eq "p"}]
+    if {$pmos && $contacts eq "bottom"} {
+        error "$name: the rounding of a PMOS with bottom contacts is not worked out here"
+    }
     lassign $vias drain source gate
     set generator sky130::sky130_fd_pr__$model
     set params [dict merge [${generator}_defaults] [list w $w l $l nf $nf guard 0 \
-        topc [expr {$contacts ne "bottom"}] botc [expr {$contacts ne "top"}] \
+        topc [expr {$contacts eq "top"}] botc [expr {$contacts eq "bottom"}] \
         viadrn $drain viasrc $source viagate $gate]]
     load $name
     ${generator}_draw $params
     load $::editing
 
-    # geometry in the cell's coordinates
-    set reach [expr {[string index $model 0] eq "p" ? 0.32 : 0.275}]
-    set shift [expr {ceil(($reach + 0.035) * 100.0 - 1e-6) / 200.0}]
-    switch $contacts {
-        top    {set centre [expr {-$shift}]; set pad [expr {-$shift + $w / 2.0 + $reach}]}
-        bottom {set centre $shift;           set pad [expr {$shift - $w / 2.0 - $reach}]}
-        both   {set centre 0.0;              set pad [expr {$w / 2.0 + $reach}]}
-    }
+    # geometry in the cell's coordinates; the contact's pad is 0.33 um square
+    set to_contact [expr {$pmos ? 0.32 : 0.275}]
+    set shift [expr {ceil(($to_contact + 0.165 - 0.13) * 100.0 - 1e-6) / 200.0}]
+    set side [expr {$contacts eq "top" ? 1 : -1}]
     set pitch [expr {$l + 0.29}]
     set gates {}
     for {set i 0} {$i < $nf} {incr i} {
@@ -129,10 +131,11 @@ proc transistor {model w l nf {contacts top} {vias {100 100 100}}} {
     for {set i 0} {$i <= $nf} {incr i} {
         lappend diffusions [expr {[lindex $gates 0] + ($i - 0.5) * $pitch}]
     }
-    set transistors($name) [dict create w $w centre $centre pad $pad \
+    set transistors($name) [dict create w $w \
+        centre [expr {-$side * $shift}] pad [expr {$side * ($w / 2.0 + $to_contact - $shift)}] \
         gates $gates diffusions $diffusions \
         left [expr {[lindex $diffusions 0] - 0.145}] right [expr {[lindex $diffusions end] + 0.145}] \
-        height [expr {$w + $reach + 0.165}]]
+        height [expr {$w + $to_contact + 0.165}]]
     return $name
 }
 
