@@ -228,9 +228,9 @@ The column is built from the parts below.
      - 22.35 x 81.37
      - bounding box, 1818.6 um2
 
-The periphery is about as wide as one column group (4 x 5.71 = 22.84 um),
-so the other three precharge and mux switch pairs of a group have room in
-rows 0 and 1 beside this one. Only the array abuts its neighbours.
+The periphery is about as wide as the column group (4 x 5.71 = 22.84 um)
+that shares one sense amplifier in the macro. Only the array abuts its
+neighbours.
 
 The ports are labelled on metal in the top cell, as listed below.
 
