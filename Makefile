@@ -25,6 +25,21 @@ $(SEQUENCER): rtl/gamet_trim.sv tb/gamet_read_seq.sv
 sim: build
 	$(SIGNOFF) sim $(CONFIG) march --corner tt
 
+# ---------------------------------------------------------------------------
+# drawn read column
+# ---------------------------------------------------------------------------
+# The script deletes the old GDS first and exits non-zero on an error.
+LAYOUT       := build/layout/gamet_column.gds
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+COLUMN_CELLS := $(addprefix cells/,gamet_column.spice gamet_cell.spice \
+                gamet_precharge.spice gamet_mux_switch.spice gamet_sense_amp.spice)
+
+.PHONY: layout
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/gamet_column.tcl $(COLUMN_CELLS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gamet_column.tcl < /dev/null
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
