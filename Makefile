@@ -4,15 +4,17 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/gamet.toml
+COLUMN  := signoff/column.toml
 
 STIMULUS := build/stimulus/march.inc
+LAYOUT   := build/layout/gamet_column.gds
 SEQUENCER := build/rtl/gamet_read_seq.vvp
 
 .PHONY: all build sim test pytest signoff pending clean step-check crossings
 
 all: build
 
-build: $(STIMULUS) $(SEQUENCER)
+build: $(STIMULUS) $(SEQUENCER) $(LAYOUT)
 
 $(STIMULUS): benches/stimulus.py
 	$(PYTHON) benches/stimulus.py build/stimulus
@@ -29,7 +31,6 @@ sim: build
 # drawn read column
 # ---------------------------------------------------------------------------
 # The script deletes the old GDS first and exits non-zero on an error.
-LAYOUT       := build/layout/gamet_column.gds
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 COLUMN_CELLS := $(addprefix cells/,gamet_column.spice gamet_cell.spice \
                 gamet_precharge.spice gamet_mux_switch.spice gamet_sense_amp.spice)
@@ -43,14 +44,21 @@ $(LAYOUT): layout/gamet_column.tcl $(COLUMN_CELLS)
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run even when the first fails, and the pending list is
+# printed after them either way.
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(COLUMN) || status=1; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest
+	status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 # ---------------------------------------------------------------------------
 # step halving, outside CI

@@ -4,8 +4,9 @@ GAMET column: the drawn read column alone, both data under ripple at eight phase
 * ---------------------------------------------------------------------------
 * Cycle k has its access edge at 20 ns + k * 40 ns, as in the macro: PRE_B
 * rises at the edge and RWL, SAE and the write pulse fall 20 ns later.
-* Cycle 0 writes a 0 into row 0, cycle 1 a 1 into row 1, and cycles 2 to 17
-* read row 0 and row 1 in turn under ripple. The first 10 ns hold the
+* Cycle 0 writes a 0 into row 0, cycle 1 a 1 into row 1, and cycles 2 to 19
+* read row 0 and row 1 in turn, the first two without ripple and the other
+* 16 under ripple. The first 10 ns hold the
 * offset trial, which the control section repeats to find the sense
 * amplifier's offset on this die.
 
@@ -26,11 +27,15 @@ XCOL WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7
 + RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WBL RBL PRE_B SEL SEL_B MUXOUT SAE REF DOUT VDD 0 gamet_column
 
-* DOUT pin and the other three mux switches of the group, off
+* DOUT pin and the other three mux switches of the group, off, each with
+* the transmission gate's sizes and its precharged bit line
 CDOUT DOUT 0 20f
-XMUX1 0 VDD RBL1 MUXOUT VDD 0 gamet_mux_switch
-XMUX2 0 VDD RBL2 MUXOUT VDD 0 gamet_mux_switch
-XMUX3 0 VDD RBL3 MUXOUT VDD 0 gamet_mux_switch
+XMUX1N RBL1 0 MUXOUT 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX1P RBL1 VDD MUXOUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMUX2N RBL2 0 MUXOUT 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX2P RBL2 VDD MUXOUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMUX3N RBL3 0 MUXOUT 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUX3P RBL3 VDD MUXOUT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CRBL1 RBL1 VDD 30f
 CRBL2 RBL2 VDD 30f
 CRBL3 RBL3 VDD 30f
@@ -53,15 +58,23 @@ CREF REF 0 0.29p
 * carries the other 15 columns' cells and the wire. WWL comes from the VPP
 * rail at its 2.0 V floor through the output PMOS's resistance.
 VRWLIN0 rwl_in0 0 PWL(0 {vdd} 101.5n {vdd} 101.7n 0 120n 0 120.2n {vdd}
-+ 181.5n {vdd} 181.7n 0 200n 0 200.2n {vdd} 261.5n {vdd} 261.7n 0 280n 0 280.2n {vdd}
-+ 341.5n {vdd} 341.7n 0 360n 0 360.2n {vdd} 421.5n {vdd} 421.7n 0 440n 0 440.2n {vdd}
-+ 501.5n {vdd} 501.7n 0 520n 0 520.2n {vdd} 581.5n {vdd} 581.7n 0 600n 0 600.2n {vdd}
-+ 661.5n {vdd} 661.7n 0 680n 0 680.2n {vdd})
++ 181.5n {vdd} 181.7n 0 200n 0 200.2n {vdd}
++ 261.5n {vdd} 261.7n 0 280n 0 280.2n {vdd}
++ 341.5n {vdd} 341.7n 0 360n 0 360.2n {vdd}
++ 421.5n {vdd} 421.7n 0 440n 0 440.2n {vdd}
++ 501.5n {vdd} 501.7n 0 520n 0 520.2n {vdd}
++ 581.5n {vdd} 581.7n 0 600n 0 600.2n {vdd}
++ 661.5n {vdd} 661.7n 0 680n 0 680.2n {vdd}
++ 741.5n {vdd} 741.7n 0 760n 0 760.2n {vdd})
 VRWLIN1 rwl_in1 0 PWL(0 {vdd} 141.5n {vdd} 141.7n 0 160n 0 160.2n {vdd}
-+ 221.5n {vdd} 221.7n 0 240n 0 240.2n {vdd} 301.5n {vdd} 301.7n 0 320n 0 320.2n {vdd}
-+ 381.5n {vdd} 381.7n 0 400n 0 400.2n {vdd} 461.5n {vdd} 461.7n 0 480n 0 480.2n {vdd}
-+ 541.5n {vdd} 541.7n 0 560n 0 560.2n {vdd} 621.5n {vdd} 621.7n 0 640n 0 640.2n {vdd}
-+ 701.5n {vdd} 701.7n 0 720n 0 720.2n {vdd})
++ 221.5n {vdd} 221.7n 0 240n 0 240.2n {vdd}
++ 301.5n {vdd} 301.7n 0 320n 0 320.2n {vdd}
++ 381.5n {vdd} 381.7n 0 400n 0 400.2n {vdd}
++ 461.5n {vdd} 461.7n 0 480n 0 480.2n {vdd}
++ 541.5n {vdd} 541.7n 0 560n 0 560.2n {vdd}
++ 621.5n {vdd} 621.7n 0 640n 0 640.2n {vdd}
++ 701.5n {vdd} 701.7n 0 720n 0 720.2n {vdd}
++ 781.5n {vdd} 781.7n 0 800n 0 800.2n {vdd})
 RRWLIN0 rwl_in0 rwl_gate0 100
 RRWLIN1 rwl_in1 rwl_gate1 100
 XRN0 RWL0 rwl_gate0 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -219,7 +232,7 @@ set oks = $&ok
 * writes and the reads under ripple
 * ---------------------------------------------------------------------------
 alter vdv dc = $offsets
-tran 0.05n 740n 0 0.1n
+tran 0.05n 820n 0 0.1n
 let offset = $offsets
 let ok = $oks
 let vdd_level = v(vdd_source)[0]
@@ -227,8 +240,11 @@ let half = vdd_level / 2
 let rwl_either = v(rwl0) + v(rwl1)
 let margin = 10
 let access = 0
+let loss = 0
+let residue = 0
+let lsb = vdd_level / 32
 let cycle = 2
-while cycle <= 17
+while cycle <= 19
   let one = cycle % 2
   let edge = 20n + cycle * 40n - 1n
   let sense_at = -1
@@ -248,8 +264,18 @@ while cycle <= 17
   end
   meas tran in_sense find v(muxout) at=$&sense_at
   meas tran ref_sense find v(ref) at=$&sense_at
-  let signed = (1 - 2 * one) * (in_sense - ref_sense) - abs(offset)
-  let margin = min(margin, signed)
+* The two reads without ripple give the stored-0 loss and the stored-1
+* residue at the sense instant; the others the margin.
+  if cycle = 2
+    let loss = (vdd_level - in_sense) / lsb
+  end
+  if cycle = 3
+    let residue = in_sense / lsb
+  end
+  if cycle > 3
+    let signed = (1 - 2 * one) * (in_sense - ref_sense) - abs(offset)
+    let margin = min(margin, signed)
+  end
 * The first read follows the offset trials, whose last decision may leave
 * DOUT where this read puts it, so its access is not taken.
   if cycle > 2
@@ -270,6 +296,8 @@ let access_ns = access * 1e9
 if ok > 0.5
   echo "margin_mv = $&margin_mv"
   echo "access_ns = $&access_ns"
+  echo "zero_loss_lsb = $&loss"
+  echo "one_residue_lsb = $&residue"
 else
   echo "column: figures withheld, the run failed"
 end

@@ -14,7 +14,7 @@ RSUPPLY vdd_source VDD 1
 
 .options klu method=gear
 
-.save i(VSUPPLY) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
+.save i(VSUPPLY) i(VIDD_DEC) i(VIDD_VPP) i(VIDD_WRITE) i(VIDD_REF) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 
 .control
 set num_threads=1
@@ -24,6 +24,17 @@ tran 1n 700n 0 5n
 meas tran current avg i(VSUPPLY) from=400n to=640n
 let idd_ua = -current * 1e6
 echo "idd_ua = $&idd_ua"
+
+* share of each supply pin; the columns take the rest
+let blocks_ua = 0
+foreach block dec vpp write ref
+  meas tran pin_current avg i(vidd_$block) from=400n to=640n
+  let pin_ua = pin_current * 1e6
+  let blocks_ua = blocks_ua + pin_ua
+  echo "idd_{$block}_ua = $&pin_ua"
+end
+let columns_ua = idd_ua - blocks_ua
+echo "idd_columns_ua = $&columns_ua"
 shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

@@ -174,9 +174,9 @@ def standby():
 # ---------------------------------------------------------------- ripple
 # The read bench is paced by its sequencer in d_cosim. Macro cycle k of that
 # run starts at edge_time(k); these are the cycles of its ripple reads. The
-# column bench reads from its cycle 2 on.
+# column bench reads under ripple from its cycle 4 on.
 RIPPLE_FIRST_CYCLE = 58
-COLUMN_FIRST_CYCLE = 2
+COLUMN_FIRST_CYCLE = 4
 RIPPLE_READS = 16
 RIPPLE_PEAK = 0.05
 RIPPLE_PERIOD = 20e-9
