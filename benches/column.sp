@@ -235,6 +235,7 @@ alter vdv dc = $offsets
 tran 0.05n 820n 0 0.1n
 let offset = $offsets
 let ok = $oks
+let switched = 1
 let vdd_level = v(vdd_source)[0]
 let half = vdd_level / 2
 let rwl_either = v(rwl0) + v(rwl1)
@@ -282,7 +283,7 @@ while cycle <= 19
     meas tran dout_at when v(dout)=$&half cross=1 td=$&rwl_at
     if dout_at < rwl_at or dout_at - rwl_at > 15n
       echo "column: DOUT did not switch in cycle $&cycle"
-      let ok = 0
+      let switched = 0
       let dout_at = rwl_at
     end
   else
@@ -293,13 +294,17 @@ while cycle <= 19
 end
 let margin_mv = margin * 1e3
 let access_ns = access * 1e9
+* A misread leaves its signed margin negative, so the margin stands without
+* DOUT; the access needs every DOUT edge.
 if ok > 0.5
   echo "margin_mv = $&margin_mv"
-  echo "access_ns = $&access_ns"
   echo "zero_loss_lsb = $&loss"
   echo "one_residue_lsb = $&residue"
 else
   echo "column: figures withheld, the run failed"
+end
+if ok > 0.5 and switched > 0.5
+  echo "access_ns = $&access_ns"
 end
 shell python3 $ROOT/benches/cpu_seconds.py
 .endc

@@ -1,13 +1,14 @@
 * ---------------------------------------------------------------------------
 * macro_pins.inc  macro instance, supply pins and DOUT loads
 * ---------------------------------------------------------------------------
-* The periphery supply pins join VDD through 0 V sources, which the energy
-* bench reads as each block's current.
+* Each periphery supply pin joins VDD through 1 mohm, whose current a bench
+* reads as that block's share (.save @rpin_dec[i]). 0 V sources in their
+* place made every whole-macro transient several times slower.
 
-VIDD_DEC   VDD VDD_DEC   0
-VIDD_VPP   VDD VDD_VPP   0
-VIDD_WRITE VDD VDD_WRITE 0
-VIDD_REF   VDD VDD_REF   0
+RPIN_DEC   VDD VDD_DEC   1m
+RPIN_VPP   VDD VDD_VPP   1m
+RPIN_WRITE VDD VDD_WRITE 1m
+RPIN_REF   VDD VDD_REF   1m
 
 XM VDD VDD_DEC VDD_VPP VDD_WRITE VDD_REF 0 CLK WE RE STBY
 + A3 A2 A1 A0 CS1 CS0

@@ -48,10 +48,10 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     else
       set cell = xm.xg0.xouter.xbl2.xc$row
     end
-    let oxide_max_v = max(oxide_max_v, vecmax(abs(v(xm.wwl$row) - v($cell.sn))))
+    let oxide_max_v = max(oxide_max_v, vecmax(abs(v(xm.wwl$row) - v({$cell}.sn))))
     let oxide_max_v = max(oxide_max_v, vecmax(abs(v(xm.wwl$row) - v(xm.wbl$column))))
-    let oxide_max_v = max(oxide_max_v, vecmax(abs(v($cell.sn))))
-    let oxide_max_v = max(oxide_max_v, vecmax(abs(v($cell.sn) - v(xm.rwl$row))))
+    let oxide_max_v = max(oxide_max_v, vecmax(abs(v({$cell}.sn))))
+    let oxide_max_v = max(oxide_max_v, vecmax(abs(v({$cell}.sn) - v(xm.rwl$row))))
   end
 end
 echo "vpp_peak_v = $&vpp_peak_v"

@@ -190,14 +190,14 @@ let last_at = sense_of[offset_cycle]
 let zero_at = sense_of[zero_cycle]
 let one_at = sense_of[one_cycle]
 foreach group 0 1 2 3
-  meas tran in_last find v(xm.xg$group.muxout) at=$&last_at
+  meas tran in_last find v(xm.xg{$group}.muxout) at=$&last_at
   meas tran ref_last find v(xm.ref) at=$&last_at
   let offset[$group] = in_last - ref_last
   let offset_mv = offset[$group] * 1e3
   echo "offset_group$group = $&offset_mv"
-  meas tran in_zero find v(xm.xg$group.muxout) at=$&zero_at
+  meas tran in_zero find v(xm.xg{$group}.muxout) at=$&zero_at
   meas tran ref_zero find v(xm.ref) at=$&zero_at
-  meas tran in_one find v(xm.xg$group.muxout) at=$&one_at
+  meas tran in_one find v(xm.xg{$group}.muxout) at=$&one_at
   meas tran ref_one find v(xm.ref) at=$&one_at
   let gap = abs((in_zero - ref_zero) - (ref_one - in_one)) / lsb
   let balance = max(balance, gap)
@@ -226,7 +226,7 @@ while cycle <= ripple_last
     let ok = 0
   end
   foreach group 0 1 2 3
-    meas tran in_sense find v(xm.xg$group.muxout) at=$&sense_at
+    meas tran in_sense find v(xm.xg{$group}.muxout) at=$&sense_at
     meas tran ref_sense find v(xm.ref) at=$&sense_at
     let signed = (1 - 2 * one) * (in_sense - ref_sense) - abs(offset[$group])
     let margin = min(margin, signed)

@@ -14,7 +14,7 @@ RSUPPLY vdd_source VDD 1
 
 .options klu method=gear
 
-.save i(VSUPPLY) i(VIDD_DEC) i(VIDD_VPP) i(VIDD_WRITE) i(VIDD_REF) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
+.save i(VSUPPLY) @rpin_dec[i] @rpin_vpp[i] @rpin_write[i] @rpin_ref[i] v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 
 .control
 set num_threads=1
@@ -28,7 +28,7 @@ echo "idd_ua = $&idd_ua"
 * share of each supply pin; the columns take the rest
 let blocks_ua = 0
 foreach block dec vpp write ref
-  meas tran pin_current avg i(vidd_$block) from=400n to=640n
+  meas tran pin_current avg @rpin_{$block}[i] from=400n to=640n
   let pin_ua = pin_current * 1e6
   let blocks_ua = blocks_ua + pin_ua
   echo "idd_{$block}_ua = $&pin_ua"

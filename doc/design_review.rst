@@ -143,3 +143,112 @@ held for the plan and are fixed in the first circuit.
        less the same die's offset. Any wrong DOUT in the ripple reads
        withholds the read bench's figures.
      - read bench (sequencer miss flag)
+
+3. Review of the first cut
+==========================
+
+The first transistor-level cut was read again, with its march rerun at ff
+and the sense amplifier rerun alone with a 5 ps step, and the revised plan
+was then read once more. Each finding below is fixed in the sources, and
+its cover is a row or a recorded run of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At ff the march read word (0, 2) as 1111 with INP at 1.974 V against
+       REF at 0.990 V. The trapezoidal rule at a 0.5 ns step cap rang
+       through the latch's regeneration, and the same deck stopped earlier
+       read it right.
+     - high
+     - Every bench that senses integrates with the gear method. Each
+       bench's figures were rerun with the maximum step halved.
+     - march row at ff; ``make step-check`` (design notes, section 1)
+   * - R12
+     - WWL of a written row peaked at 2.44 V at ff in the first
+       nanoseconds of the boost, above the 2.15 V ceiling, and the march's
+       VPP window started 4 ns after the edge.
+     - high
+     - The VPP generator is a leaf of its own with a limiter that acts on
+       the peak. The march prints the VPP and WWL peaks over the whole run
+       and the largest gate-oxide voltage of the cells.
+     - vpp bench rows ``vpp_peak``, ``wwl_peak`` and ``vpp_floor`` at every
+       corner; march figures ``vpp_peak_v``, ``wwl_peak_v``,
+       ``oxide_max_v``
+   * - R13
+     - The ripple reads alternated word (0, 0) and word (0, 1), so every
+       stored 1 was read through a schematic column.
+     - high
+     - The ripple reads alternate word (0, 0) and word (1, 0), both on the
+       drawn column 4g.
+     - read_margin and read_access rows on the extracted column
+   * - R14
+     - Read energy 7.41 pJ at tt against 6 pJ.
+     - high
+     - The figure was an artefact of the trapezoidal rule (design notes,
+       section 1). The DIN registers load only in write cycles and the
+       energy bench prints each block's share.
+     - read_energy row; per-block shares in the README
+   * - R15
+     - The nfet input pair made no decision against REF at code 4 or below
+       at ss, so search B measured the amplifier and not the cell.
+     - medium
+     - The sense amplifier resolves against every code within the sense
+       window at every corner.
+     - sense_range bench rows ``sense_range`` and ``sense_range_errors``
+   * - R16
+     - 290 CPU-minutes, 41 minutes on 8 cores, for the whole run.
+     - medium
+     - The read bench keeps the decoder, the reference and each group's
+       read path with their loads and reduces columns 4g+2 and 4g+3 to the
+       loads they present.
+     - ``cpu_s`` of every bench; the CI total in the README
+   * - R17
+     - When WWL falls, a written 0 is kicked to -0.34 V at ff and a written
+       1 loses about as much.
+     - low
+     - No change. The written level is taken after WWL falls.
+     - retention bench ``sn_written_v``
+   * - R18
+     - A clock gate driven by the registered WE clocks the DIN registers
+       after DIN has moved, so the first write after a read stores the next
+       row's data.
+     - high
+     - The gate's enable is the unregistered WE held by a latch that is
+       transparent while CLK is low.
+     - march at every corner (writes after reads in cycles 7 and 87)
+   * - R19
+     - The write device is a source follower, so a VPP of 2.0 V writes a 1
+       of only 0.82 to 0.94 V at ss and fs, 0 C and 1.62 V.
+     - high
+     - The VPP floor is set from a sweep of the written SN after WWL falls
+       against VPP at ss and fs.
+     - vpp_sweep bench (design notes, section 4); march and read rows at ss
+       and fs
+   * - R20
+     - With column 4g+1 reduced to a load, the trim's search B and final
+       check read 0000 at every code and the fail flag rises on every die.
+     - high
+     - Columns 4g and 4g+1 stay whole in the read bench; only 4g+2 and
+       4g+3 become loads. The RBL shields are drawn inside the column's
+       pitch.
+     - read rows at every corner (trim fail flag withholds the figures)
+   * - R21
+     - The reduced read bench keeps 30% of the devices in the decoder
+       alone, and the step limit and fault reruns were not costed.
+     - high
+     - Each bench's CPU time is measured and printed; the budget is recast
+       on 8 cores.
+     - ``cpu_s`` of every bench; the CI total in the README
+   * - R22
+     - Gating the DIN registers alone leaves about 6.5 pJ.
+     - high
+     - The decoder gives up part of its clock and register energy as
+       well, and the per-block shares are measured.
+     - read_energy row; energy bench per-block figures
