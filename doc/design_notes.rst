@@ -59,6 +59,71 @@ The fault now leaves the pair at minimum length only. The bench still
 resolves, and the offset sigma rises to 8.3, 8.1 and 12.4 mV at tt, ss and
 ff against 8 mV.
 
+1.6 Latch left undecided by the trapezoidal rule
+------------------------------------------------
+
+At ff (1.98 V, 70 C) the march read 20 of its 84 words wrong, every one a
+0000 word read as 1111. With a step cap of 0.5 ns the trapezoidal rule rang
+through the regeneration of the sense latch (SAE between 1.90 and 2.10 V,
+the latch nodes near 1.1 V for 1.5 ns), and the same deck stopped at
+1.12 us instead of 4.98 us read the same word right. Every bench that
+senses now integrates with ``method=gear``. The march at ff then read all
+84 words (0 errors, 1462 CPU-seconds with the first-cut VPP generator).
+
+1.7 Read energy inflated by the trapezoidal rule
+------------------------------------------------
+
+The first cut's 7.41 pJ read cycle at tt came from the same integration.
+The energy bench's transient gave the figures below, all from the same
+netlist at tt (schematic column, first-cut decoder and write drivers).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Integration
+     - Step cap (ns)
+     - Read energy (pJ)
+   * - trapezoidal
+     - 0.5
+     - 7.47
+   * - trapezoidal
+     - 0.1
+     - 5.96
+   * - gear
+     - 0.5
+     - 5.82
+   * - gear
+     - 0.1
+     - 5.83
+
+The trapezoidal rule's current rings from point to point at a coarse step,
+and the integral of the supply current picked it up. The gear figures
+agree within 0.2%, so the first cut already met the 6 pJ row, and the
+energy fixes below are measured against 5.82 pJ.
+
+1.8 Supply-pin sources slowed every macro transient
+---------------------------------------------------
+
+To read each block's share of the supply current, the periphery blocks got
+their own supply pins, first joined to VDD through 0 V sources. The standby
+bench at ff then took more than 14 CPU-minutes against 57 CPU-seconds
+before, and the energy bench 433 against 68 (the latter partly from gear).
+The pins now join VDD through 1 mohm resistors, whose current a bench saves
+as ``@rpin_dec[i]``, and the standby bench takes 72 CPU-seconds with gear.
+Because each node's current sum converges to the absolute tolerance, the
+resistor's current equals the block's own current to about 1 pA.
+
+1.9 Read bench cost after its reduction
+---------------------------------------
+
+Replacing columns 4g+2 and 4g+3 by their loads took the read bench from 14
+to 13.6 CPU-minutes a die at tt with the trapezoidal rule, far less than
+the plan expected, and gear brings it to 16.4. A run with the step cap
+raised from 0.5 to 1 ns took 16.0 CPU-minutes and moved no figure by more
+than 0.01%, so the cost is set by the step control on the fast edges, not
+by the cap. The read bench is the largest share of the CI run (section 7).
+
 2. Reference
 ============
 
@@ -167,8 +232,9 @@ reads 1111 in all four groups at once, most of them right after a word of
 ones in the same row, and DOUT pulses high for about 2 ns before it settles
 low in the reads that pass. A fault common to the four groups is therefore
 likely (the sense-enable timing, the sense amplifier's output stage racing
-its latch, or a word line that fires in a second row), not a cell. The cause
-is not found yet, and the march row stays open at ff.
+its latch, or a word line that fires in a second row), not a cell. The
+cause was the integration, not the circuit (note 1.6), and the march at ff
+reads all 84 words with the gear method.
 
 5.2 Read energy over its limit
 ------------------------------
@@ -179,8 +245,8 @@ it by design. The row decoder's own run with capacitor loads took 1.20 pC a
 read cycle (2.2 pJ), against a budget of 0.6 pJ, and the 16 DIN registers in
 the write drivers are clocked in every cycle, an estimated 0.9 pJ that a read
 does not need. These shares are estimates from block runs, not a measured
-breakdown of the macro. The next attempts are a clock gate on the DIN
-registers for read cycles and a leaner decoder clock tree and SAE chain.
+breakdown of the macro. The 7.41 pJ itself was mostly an integration error
+(note 1.7): with the gear method the same netlist takes 5.82 pJ.
 
 5.3 Standby current over the stretch row
 ----------------------------------------
