@@ -105,7 +105,7 @@ SFORCE3 force3 xm.rbl12 hold 0 force_switch
 .save v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) v(xm.sae) v(xm.rwl0) v(xm.rwl1) v(xm.ref) v(vdd_source)
 .save v(xm.xg0.muxout) v(xm.xg1.muxout) v(xm.xg2.muxout) v(xm.xg3.muxout) v(xm.pre_b)
 .save v(s_done) v(s_fail) v(s_miss)
-.options klu method=gear
+.options klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10
 
 .control
 set num_threads=1

@@ -122,7 +122,13 @@ to 13.6 CPU-minutes a die at tt with the trapezoidal rule, far less than
 the plan expected, and gear brings it to 16.4. A run with the step cap
 raised from 0.5 to 1 ns took 16.0 CPU-minutes and moved no figure by more
 than 0.01%, so the cost is set by the step control on the fast edges, not
-by the cap. The read bench is the largest share of the CI run (section 7).
+by the cap. The read and march benches therefore run with
+``reltol=2e-3 vntol=1e-5 abstol=1e-10``. On the read bench at tt this took
+the die from 981 to 700 CPU-seconds, and moved the margin from 857.67 to
+857.75 mV, the access from 4.710 to 4.713 ns, the balance from 0.2718 to
+0.2713 LSB and the offset from 16.09 to 15.98 mV. The retention, standby
+and energy benches keep the default tolerances, because their figures are
+currents of a few nA to a few uA.
 
 2. Reference
 ============
