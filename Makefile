@@ -66,21 +66,24 @@ test: pytest
 # Each run is BENCH@CORNER. A run simulates the bench twice, as configured
 # and with its time step halved, and compares the figures.
 STEP_RUNS := march@tt march@ff read@tt offset@tt retention@ff energy@tt \
-             standby@ff vpp@tt sense_range@tt
+             standby@ff vpp@tt sense_range@tt column@tt
 STEP_DIR  := build/steps
 
 step-check: $(STEP_RUNS:%=$(STEP_DIR)/%.txt)
 	@cat $^ | grep -h "^step_misses\|MOVED" ; echo "step-check: reports in $(STEP_DIR)"
 
-$(STEP_DIR)/gamet.toml: $(CONFIG) benches/step_check.py $(wildcard benches/*.sp)
+$(STEP_DIR)/gamet.toml $(STEP_DIR)/column.toml: $(CONFIG) $(COLUMN) benches/step_check.py $(wildcard benches/*.sp)
 	$(PYTHON) benches/step_check.py write $(CONFIG) $(STEP_DIR)
+	$(PYTHON) benches/step_check.py write $(COLUMN) $(STEP_DIR)
 
 # Every run has a configuration of its own name, so that runs in parallel
-# keep their own folders under build/signoff.
-$(STEP_DIR)/%.txt: $(STEP_DIR)/gamet.toml build
+# keep their own folders under build/signoff. The column bench belongs to
+# the drawn column's configuration.
+$(STEP_DIR)/%.txt: $(STEP_DIR)/gamet.toml $(STEP_DIR)/column.toml build
 	bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); run=$$bench-$$corner; \
-	printf 'include = "$(CONFIG)"\nname = "normal-%s"\n' $$run > $(STEP_DIR)/normal-$$run.toml; \
-	(echo "name = \"halved-$$run\""; cat $(STEP_DIR)/gamet.toml) > $(STEP_DIR)/halved-$$run.toml; \
+	config=$(CONFIG); [ $$bench = column ] && config=$(COLUMN); \
+	printf 'include = "%s"\nname = "normal-%s"\n' $$config $$run > $(STEP_DIR)/normal-$$run.toml; \
+	(echo "name = \"halved-$$run\""; cat $(STEP_DIR)/$$(basename $$config)) > $(STEP_DIR)/halved-$$run.toml; \
 	$(SIGNOFF) sim $(STEP_DIR)/normal-$$run.toml $$bench --corner $$corner --samples 0 > $(STEP_DIR)/$*.normal.out 2>&1; \
 	$(SIGNOFF) sim $(STEP_DIR)/halved-$$run.toml $$bench --corner $$corner --samples 0 > $(STEP_DIR)/$*.halved.out 2>&1; \
 	$(PYTHON) benches/step_check.py compare \

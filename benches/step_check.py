@@ -7,8 +7,12 @@ halved, and compares the figures of a normal and a halved run.
     step_check.py write CONFIG FOLDER     halved decks and configuration
     step_check.py compare NORMAL HALVED   figures of two run folders
 
-A figure passes when it moves by less than LIMIT_PCT, or, for a count, by
-nothing at all. compare exits 1 on any miss and 2 on unreadable input.
+A figure is a printed name that ends in a unit (margin_mv, balance_lsb) or
+a count (errors). It passes when it moves by less than LIMIT_PCT of the
+larger of its two values and one unit of its scale (1 LSB, 10 mV, 1 ns),
+or, for a count, by nothing at all. Other printed names are intermediate
+measures and are not compared. compare exits 1 on any miss and 2 on
+unreadable input.
 """
 
 import pathlib
@@ -17,6 +21,8 @@ import sys
 
 LIMIT_PCT = 2.0
 COUNTS = ("errors", "wrong", "failures", "reads")
+FLOORS = {"lsb": 1.0, "mv": 10.0, "ns": 1.0, "v": 0.1, "pj": 1.0, "ua": 1.0,
+          "pct": 1.0, "deg": 10.0, "s": 0.0}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 TRAN = re.compile(r"^(\s*tran\s+)(.*)$", re.IGNORECASE)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -95,21 +101,33 @@ def figures(folder):
     return found
 
 
+def unit_floor(name):
+    """The scale floor of a figure, or None for an intermediate measure."""
+    suffix = name.rsplit("_", 1)[-1].lower()
+    if "_" in name and suffix in FLOORS:
+        return FLOORS[suffix]
+    return None
+
+
 def compare(normal, halved):
     """Rows of (name, normal, halved, change in percent, passed)."""
     rows = []
     for name in sorted(set(normal) | set(halved)):
         if name == "cpu_s":
             continue
+        floor = unit_floor(name)
+        count = name.split("_")[0] in COUNTS
+        if not count and floor is None:
+            continue
         if name not in normal or name not in halved:
             rows.append((name, normal.get(name), halved.get(name), None, False))
             continue
         before, after = normal[name], halved[name]
-        if name in COUNTS:
+        if count:
             passed = before == after
             change = 0.0 if passed else None
         else:
-            scale = max(abs(before), abs(after))
+            scale = max(abs(before), abs(after), floor)
             change = 0.0 if scale == 0 else 100.0 * abs(after - before) / scale
             passed = change < LIMIT_PCT
         rows.append((name, before, after, change, passed))

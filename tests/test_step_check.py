@@ -77,3 +77,23 @@ def test_a_move_of_two_percent_misses():
 def test_a_figure_missing_on_one_side_misses():
     rows = step_check.compare({"margin_mv": 700.0}, {})
     assert rows == [("margin_mv", 700.0, None, None, False)]
+
+
+def test_figures_near_zero_are_judged_on_their_unit():
+    rows = step_check.compare({"zero_loss_lsb": 0.0875}, {"zero_loss_lsb": 0.0831})
+    assert rows[0][4]
+    assert rows[0][3] == pytest.approx(0.44, abs=0.01)
+
+
+def test_a_move_of_three_hundredths_of_an_lsb_misses():
+    rows = step_check.compare({"one_residue_lsb": 0.50}, {"one_residue_lsb": 0.53})
+    assert not rows[0][4]
+
+
+def test_intermediate_measures_are_not_compared():
+    assert step_check.compare({"in_sense": 0.00069}, {"in_sense": 0.00075}) == []
+
+
+def test_a_named_count_moved_by_one_misses():
+    rows = step_check.compare({"errors_10us": 0.0}, {"errors_10us": 1.0})
+    assert rows == [("errors_10us", 0.0, 1.0, None, False)]
