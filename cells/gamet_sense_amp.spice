@@ -21,6 +21,19 @@ XM2 YI INN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.45 ad=2.32 as=2.32 pd=16.58 p
 XMZ1 XI SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMZ2 YI SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* pfet preamp for the low reference codes
+* Near REF = VDD/4 both nfet inputs are almost off for a stored 1. The pfet
+* pair then charges DP (INP side) ahead of DQ, and MQ2 pulls YI down first.
+* Its long channels keep it weak near mid rail, where the nfet pair sets
+* the offset.
+XMP1 DP INP PT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 DQ INN PT VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPT PT SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDP DP SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMDQ DQ SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ1 XI DQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ2 YI DP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * SAE-driven switches between the pair and the latch (open in reset: no path
 * from the reset PMOS through M3/M4 to the pair)
 XMS1 X SAED XI VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
