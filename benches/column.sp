@@ -6,7 +6,7 @@ GAMET column: the drawn read column alone, both data under ripple at eight phase
 * rises at the edge and RWL, SAE and the write pulse fall 20 ns later.
 * Cycle 0 writes a 0 into row 0, cycle 1 a 1 into row 1, and cycles 2 to 19
 * read row 0 and row 1 in turn, the first two without ripple and the other
-* 16 under ripple. The first 10 ns hold the
+* 16 under ripple. The first 15 ns hold the
 * offset trial, which the control section repeats to find the sense
 * amplifier's offset on this die.
 
@@ -129,7 +129,7 @@ RWWL15 WWL15 0 2k
 VWBL wbl_src 0 PWL(0 0 60.5n 0 60.7n {vdd} 81n {vdd} 81.2n 0)
 RWBL wbl_src WBL 500
 VPRE pre_src 0 PULSE(0 {vdd} 19.9n 0.2n 0.2n 19.8n 40n)
-VTRIALWIN trial_window 0 PWL(0 {vdd} 10n {vdd} 10.2n 0)
+VTRIALWIN trial_window 0 PWL(0 {vdd} 15n {vdd} 15.2n 0)
 BPRE pre_mix 0 V = max(v(pre_src), v(trial_window))
 RPRE pre_mix PRE_B 500
 CPRE PRE_B 0 35f
@@ -145,7 +145,7 @@ CSELB SEL_B 0 30f
 * The replica word line follows the read rows' input, so SAE tracks the
 * long-channel chain at this corner as it does in the macro. The offset
 * trial fires the replica alone from 0.5 ns.
-VTRIAL trial_in 0 PWL(0 {vdd} 0.5n {vdd} 0.7n 0 9n 0 9.2n {vdd})
+VTRIAL trial_in 0 PWL(0 {vdd} 0.5n {vdd} 0.7n 0 14n 0 14.2n {vdd})
 BRPIN rp_in 0 V = min(min(v(rwl_in0), v(rwl_in1)), v(trial_in))
 RRPIN rp_in rp_gate 100
 XRPN RPWL rp_gate 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -190,15 +190,15 @@ set num_threads=1
 * ---------------------------------------------------------------------------
 * offset of this die by bisection on the trial window
 * ---------------------------------------------------------------------------
-let lo = -0.1
-let hi = 0.1
+let lo = -0.2
+let hi = 0.2
 let k = 0
 let ok = 1
-while k < 12
+while k < 13
   let mid = (lo + hi) / 2
   set mids = $&mid
   alter vdv dc = $mids
-  tran 10p 10n 0 10p
+  tran 10p 15n 0 10p
   let vo = v(dout)[length(time)-1]
   let vd = v(vdd_source)[length(time)-1]
   set vos = $&vo
@@ -219,8 +219,8 @@ while k < 12
   let k = k + 1
 end
 let offset = (lo + hi) / 2
-if lo < -0.0999 or hi > 0.0999
-  echo "column: offset trip point outside +-100 mV"
+if lo < -0.1999 or hi > 0.1999
+  echo "column: offset trip point outside +-200 mV"
   let ok = 0
 end
 let offset_mv = offset * 1e3

@@ -88,13 +88,13 @@ RDIN0   s_din0    DIN0   100
 * offset forcing, bench only
 * ---------------------------------------------------------------------------
 * While the sequencer bisects the offsets, the column-0 bit line of each
-* group is held at REF plus the group's code in steps of 1 mV during the
+* group is held at REF plus the group's code in steps of 2 mV during the
 * precharge phase, and floats from the rising edge of PRE_B as a stored 0
-* does, so the sense input sees its mux switch and 30 fF line as in a read.
-BFORCE0 force0 0 V = v(xm.ref) + 1m*(1*u(v(s_code0_0)-{vdd/2}) + 2*u(v(s_code0_1)-{vdd/2}) + 4*u(v(s_code0_2)-{vdd/2}) + 8*u(v(s_code0_3)-{vdd/2}) + 16*u(v(s_code0_4)-{vdd/2}) + 32*u(v(s_code0_5)-{vdd/2}) + 64*u(v(s_code0_6)-{vdd/2}) + 128*u(v(s_code0_7)-{vdd/2}) - 128)
-BFORCE1 force1 0 V = v(xm.ref) + 1m*(1*u(v(s_code1_0)-{vdd/2}) + 2*u(v(s_code1_1)-{vdd/2}) + 4*u(v(s_code1_2)-{vdd/2}) + 8*u(v(s_code1_3)-{vdd/2}) + 16*u(v(s_code1_4)-{vdd/2}) + 32*u(v(s_code1_5)-{vdd/2}) + 64*u(v(s_code1_6)-{vdd/2}) + 128*u(v(s_code1_7)-{vdd/2}) - 128)
-BFORCE2 force2 0 V = v(xm.ref) + 1m*(1*u(v(s_code2_0)-{vdd/2}) + 2*u(v(s_code2_1)-{vdd/2}) + 4*u(v(s_code2_2)-{vdd/2}) + 8*u(v(s_code2_3)-{vdd/2}) + 16*u(v(s_code2_4)-{vdd/2}) + 32*u(v(s_code2_5)-{vdd/2}) + 64*u(v(s_code2_6)-{vdd/2}) + 128*u(v(s_code2_7)-{vdd/2}) - 128)
-BFORCE3 force3 0 V = v(xm.ref) + 1m*(1*u(v(s_code3_0)-{vdd/2}) + 2*u(v(s_code3_1)-{vdd/2}) + 4*u(v(s_code3_2)-{vdd/2}) + 8*u(v(s_code3_3)-{vdd/2}) + 16*u(v(s_code3_4)-{vdd/2}) + 32*u(v(s_code3_5)-{vdd/2}) + 64*u(v(s_code3_6)-{vdd/2}) + 128*u(v(s_code3_7)-{vdd/2}) - 128)
+* does, so the sense input sees its mux switch and bit line as in a read.
+BFORCE0 force0 0 V = v(xm.ref) + 2m*(1*u(v(s_code0_0)-{vdd/2}) + 2*u(v(s_code0_1)-{vdd/2}) + 4*u(v(s_code0_2)-{vdd/2}) + 8*u(v(s_code0_3)-{vdd/2}) + 16*u(v(s_code0_4)-{vdd/2}) + 32*u(v(s_code0_5)-{vdd/2}) + 64*u(v(s_code0_6)-{vdd/2}) + 128*u(v(s_code0_7)-{vdd/2}) - 128)
+BFORCE1 force1 0 V = v(xm.ref) + 2m*(1*u(v(s_code1_0)-{vdd/2}) + 2*u(v(s_code1_1)-{vdd/2}) + 4*u(v(s_code1_2)-{vdd/2}) + 8*u(v(s_code1_3)-{vdd/2}) + 16*u(v(s_code1_4)-{vdd/2}) + 32*u(v(s_code1_5)-{vdd/2}) + 64*u(v(s_code1_6)-{vdd/2}) + 128*u(v(s_code1_7)-{vdd/2}) - 128)
+BFORCE2 force2 0 V = v(xm.ref) + 2m*(1*u(v(s_code2_0)-{vdd/2}) + 2*u(v(s_code2_1)-{vdd/2}) + 4*u(v(s_code2_2)-{vdd/2}) + 8*u(v(s_code2_3)-{vdd/2}) + 16*u(v(s_code2_4)-{vdd/2}) + 32*u(v(s_code2_5)-{vdd/2}) + 64*u(v(s_code2_6)-{vdd/2}) + 128*u(v(s_code2_7)-{vdd/2}) - 128)
+BFORCE3 force3 0 V = v(xm.ref) + 2m*(1*u(v(s_code3_0)-{vdd/2}) + 2*u(v(s_code3_1)-{vdd/2}) + 4*u(v(s_code3_2)-{vdd/2}) + 8*u(v(s_code3_3)-{vdd/2}) + 16*u(v(s_code3_4)-{vdd/2}) + 32*u(v(s_code3_5)-{vdd/2}) + 64*u(v(s_code3_6)-{vdd/2}) + 128*u(v(s_code3_7)-{vdd/2}) - 128)
 BHOLD hold 0 V = v(s_force) * (1 - u(v(xm.pre_b) - {vdd/2}))
 SFORCE0 force0 xm.rbl0 hold 0 force_switch
 SFORCE1 force1 xm.rbl4 hold 0 force_switch
@@ -179,9 +179,9 @@ end
 * ---------------------------------------------------------------------------
 * offset of each sense amplifier, then balance at the trimmed code
 * ---------------------------------------------------------------------------
-* The last bisection step lies within 2 mV of the trip point, so the offset
-* is INP - INN at its sense instant. The balance takes the trimmed code
-* without ripple.
+* The last bisection step lies within one code (2 mV) of the trip point,
+* so the offset is INP - INN at its sense instant. The balance takes the
+* trimmed code without ripple.
 let offset = vector(4)
 let balance = 0
 let loss = 0

@@ -293,12 +293,12 @@ The column is built from the parts below.
      - 5.71 x 44.16
      - 16 bit cells, one a row, all in the same orientation
    * - Periphery
-     - 22.35 x 37.21
+     - 22.15 x 53.20
      - precharge and mux switch within the column's width (rows 0 and 1),
-       then the sense amplifier (rows 2 to 4)
+       then the sense amplifier (rows 2 to 6)
    * - Column
-     - 22.35 x 81.37
-     - bounding box, 1818.6 um2
+     - 22.15 x 97.36
+     - bounding box, 2156.4 um2
 
 The periphery is about as wide as the column group (4 x 5.71 = 22.84 um)
 that shares one sense amplifier in the macro. Only the array abuts its
@@ -393,10 +393,19 @@ sense amplifier one at each end. The rows are the following.
      - switches XMS1 and XMS2, latch XM3 and XM4, output stage and keeper
        NMOS
    * - 4
+     - NMOS
+     - up
+     - preamplifier outputs XMQ1 and XMQ2, their resets XMDP and XMDQ
+   * - 5
+     - PMOS
+     - down
+     - preamplifier pair XMP1 and XMP2 with dummies, its tail XMPT, output
+       stage and keeper PMOS
+   * - 6
      - PMOS
      - up
      - SAE buffer PMOS, reset XMR1 and XMR2, latch XM5 and XM6, XMPU and
-       XMPA, output stage and keeper PMOS
+       XMPA
 
 The input pair is one strip of ten fingers of 2 um by 0.45 um in the order
 dummy, XM1, XM1, XM2, XM2, XM2, XM2, XM1, XM1, dummy, so the two devices
@@ -507,3 +516,27 @@ switch, and each metal 3 line is placed near the contacts of its net. RBL came d
 Magic exits with status 0 after an error in its script. The script now
 deletes the old GDS first and runs itself under catch, so that an error
 exits with status 1 and ``make layout`` fails.
+
+6.8 Preamplifier widened the periphery past its group
+------------------------------------------------------
+
+The sense amplifier's pfet preamplifier (note 3.4) added seven devices. In
+one PMOS row with the latch, the output stage and the SAE buffer, the
+periphery grew to 27.80 um, past the 22.84 um of the four columns that share
+the amplifier. The preamplifier pair, its tail and the output-stage PMOS
+devices now take a PMOS row of their own, which brings the column to
+22.15 x 97.36 um. DRC and LVS pass on the new layout.
+
+6.9 Offset of the drawn amplifier outside the bench ranges
+----------------------------------------------------------
+
+With the preamplifier, the extracted column's sense amplifier has a
+systematic offset of -69 mV at tt and -122 mV at ff (fixed-seed dies,
+column bench), against -55 and -63 mV for the schematic amplifier on its
+30 fF line in the offset bench. The column bench's bisection range of
++-100 mV then failed at ff, and its 10 ns trial window left slow decisions
+near the trip point at ss undecided. The column bench now bisects over
++-200 mV in 13 steps with a 15 ns trial, and the read bench forces its
+offset codes in steps of 2 mV (+-256 mV) instead of 1 mV. Both benches
+subtract each die's own offset from its margin, so the offset costs margin
+but no read.

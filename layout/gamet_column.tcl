@@ -370,11 +370,17 @@ set floorplan {
                {XSA XM3 XM3 XM3 XM3} {XSA XM4 XM4 XM4 XM4}
                {XSA XMIAN} {XSA XMIBN} {XSA XMPD} {XSA XMKN1} {XSA XMKN2}
                {ptap}}
+    {nfet up   {ptap}
+               {XSA XMQ1} {XSA XMQ2} {XSA XMDP} {XSA XMDQ}
+               {ptap}}
+    {pfet down {ntap}
+               {XSA - XMP1 XMP2 XMP2 XMP1 -} {XSA XMPT}
+               {XSA XMIAP} {XSA XMIBP} {XSA XMKP1} {XSA XMKP2}
+               {ntap}}
     {pfet up   {ntap}
                {XSA XMB1P} {XSA XMB2P} {XSA XMB2P} {XSA XMB2P}
                {XSA XMR1} {XSA XM5} {XSA XM6} {XSA XM6} {XSA XM5} {XSA XMR2}
                {XSA XMPA} {XSA XMPU} {XSA XMPU} {XSA XMPA}
-               {XSA XMIAP} {XSA XMIBP} {XSA XMKP1} {XSA XMKP2}
                {ntap}}
 }
 

@@ -114,7 +114,7 @@ module gamet_read_seq (
           end
         end
 
-        // Bisection on INP - INN of every sense amplifier at once, 1 mV a code, with
+        // Bisection on INP - INN of every sense amplifier at once, 2 mV a code, with
         // word (0, 0) selected so that its stored 0 leaves the bit line to
         // the forcing source. DOUT = 1 means INP was judged below INN.
         OFFSET: begin
