@@ -95,7 +95,7 @@ $(STEP_DIR)/%.txt: $(STEP_DIR)/gamet.toml $(STEP_DIR)/column.toml build
 # crossings of the ranges, outside CI
 # ---------------------------------------------------------------------------
 CROSS_CORNERS := ss_cold_high ff_hot_low ff_rc_high ss_rc_low
-CROSS_BENCHES := march offset vpp sense_range standby
+CROSS_BENCHES := march offset vpp sense_range standby column
 CROSS_DIR     := build/crossings
 
 crossings: $(foreach c,$(CROSS_CORNERS),$(CROSS_BENCHES:%=$(CROSS_DIR)/%@$(c).txt))
@@ -104,7 +104,8 @@ crossings: $(foreach c,$(CROSS_CORNERS),$(CROSS_BENCHES:%=$(CROSS_DIR)/%@$(c).tx
 $(CROSS_DIR)/%.txt: build
 	mkdir -p $(CROSS_DIR)
 	bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); run=$$bench-$$corner; \
-	printf 'include = "benches/crossings.toml"\nname = "crossing-%s"\n' $$run > $(CROSS_DIR)/$$run.toml; \
+	config=benches/crossings.toml; [ $$bench = column ] && config=benches/crossings_column.toml; \
+	printf 'include = "%s"\nname = "crossing-%s"\n' $$config $$run > $(CROSS_DIR)/$$run.toml; \
 	$(SIGNOFF) sim $(CROSS_DIR)/$$run.toml $$bench --corner $$corner --samples 0 > $@ 2>&1; cat $@
 
 clean:
