@@ -39,6 +39,15 @@ def spice_number(text):
     return float(match.group(1)) * UNITS.get(match.group(2).lower(), 1.0)
 
 
+def step_index(words, line):
+    """Index of the step argument: the maximum step, else the print step."""
+    if len(words) >= 4:
+        return 3
+    if len(words) == 2:
+        return 0
+    raise StepError(f"tran line with {len(words)} arguments: {line.strip()}")
+
+
 def halve_tran(line):
     """A control-section tran line with its step limit halved.
 
@@ -49,19 +58,38 @@ def halve_tran(line):
     if not match:
         return line
     words = match.group(2).split()
-    if len(words) >= 4:
-        index = 3
-    elif len(words) == 2:
-        index = 0
-    else:
-        raise StepError(f"tran line with {len(words)} arguments: {line.strip()}")
+    index = step_index(words, line)
     words[index] = f"{spice_number(words[index]) / 2:.6g}"
     return match.group(1) + " ".join(words)
 
 
+SET = re.compile(r"^(\s*set\s+)([A-Za-z_][A-Za-z0-9_]*)(\s*=\s*)(\S+)\s*$")
+
+
 def halve_deck(text):
+    """The deck with each transient's step halved, where a step given as a
+    control variable ($name) is halved at its set line."""
     lines = text.splitlines()
-    halved = [halve_tran(line) for line in lines]
+    variables = set()
+    halved = []
+    for line in lines:
+        match = TRAN.match(line)
+        if match:
+            words = match.group(2).split()
+            step = words[step_index(words, line)]
+            if step.startswith("$"):
+                variables.add(step[1:])
+                halved.append(line)
+                continue
+        halved.append(halve_tran(line))
+    for number, line in enumerate(halved):
+        match = SET.match(line)
+        if match and match.group(2) in variables:
+            value = f"{spice_number(match.group(4)) / 2:.6g}"
+            halved[number] = match.group(1) + match.group(2) + match.group(3) + value
+            variables.discard(match.group(2))
+    if variables:
+        raise StepError(f"no set line for {sorted(variables)}")
     if halved == lines:
         raise StepError("the deck has no tran line")
     return "\n".join(halved) + "\n"

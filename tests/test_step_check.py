@@ -97,3 +97,15 @@ def test_intermediate_measures_are_not_compared():
 def test_a_named_count_moved_by_one_misses():
     rows = step_check.compare({"errors_10us": 0.0}, {"errors_10us": 1.0})
     assert rows == [("errors_10us", 0.0, 1.0, None, False)]
+
+
+def test_a_step_held_in_a_variable_is_halved_at_its_set_line():
+    text = "t\n.control\nset maxstep = 5p\ntran 5p $window 0 $maxstep\n.endc\n"
+    halved = step_check.halve_deck(text)
+    assert "set maxstep = 2.5e-12" in halved
+    assert "tran 5p $window 0 $maxstep" in halved
+
+
+def test_a_step_variable_without_a_set_line_fails():
+    with pytest.raises(step_check.StepError):
+        step_check.halve_deck("t\n.control\ntran 5p 1n 0 $maxstep\n.endc\n")
