@@ -540,3 +540,46 @@ near the trip point at ss undecided. The column bench now bisects over
 offset codes in steps of 2 mV (+-256 mV) instead of 1 mV. Both benches
 subtract each die's own offset from its margin, so the offset costs margin
 but no read.
+
+7. Crossings
+============
+
+``make crossings`` runs each block's shortest bench and the march at four
+crossings of the specified ranges that lie beyond the locked corners, with
+benches/crossings.toml and benches/crossings_column.toml: slow devices cold
+at the high supply (ss, 1.98 V, 0 C, passives high), fast devices hot at the
+low supply (ff, 1.62 V, 70 C, passives low), and passives against
+transistors (ff devices with high passives at 1.98 V and 70 C, ss devices
+with low passives at 1.62 V and 0 C). One die each, without mismatch.
+
+7.1 Sense amplifier and drawn column
+------------------------------------
+
+These runs used commit ee0727e (sense amplifier with its preamplifier,
+drawn column, first-cut VPP generator and decoder). Every one of them met
+its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Crossing
+     - column (extracted): margin, access, offset
+     - sense_range: slowest decision, errors
+     - offset bench: offset of the die
+   * - ss_cold_high
+     - 886 mV, 4.80 ns, -77.8 mV
+     - 0.51 ns, 0
+     - -58.9 mV
+   * - ff_hot_low
+     - 727 mV, 5.44 ns, -58.4 mV
+     - 0.60 ns, 0
+     - -55.5 mV
+   * - ff_rc_high
+     - 848 mV, 3.79 ns, -116.5 mV
+     - 0.41 ns, 0
+     - -66.8 mV
+   * - ss_rc_low
+     - 736 mV, 7.69 ns, -44.8 mV
+     - 0.81 ns, 0
+     - -53.9 mV
