@@ -185,6 +185,21 @@ slow decision reads as a miss at that code, but search B cannot return a
 code below about 5. A complementary input pair is the fix if the trim range
 must reach code 0.
 
+3.4 Preamplifier for the low codes
+----------------------------------
+
+To close note 3.3, a pfet pair (XMP1, XMP2, 2 um by 0.5 um, tail XMPT)
+charges DP and DQ while SAE is high, and DP and DQ pull the far side of the
+nfet pair's integration nodes down through XMQ1 and XMQ2. Near REF = VDD/4
+a stored 1 leaves both nfet inputs almost off, and the pfet pair then makes
+the decision. Its long channels keep it weak near mid rail, where the nfet
+pair sets the offset. The sense_range bench sweeps the 16 codes and both
+data in one deck: the slowest decision is 0.55 ns at tt with no wrong one,
+and 0.41 to 0.81 ns at the crossings (section 7). The offset sigma of 30
+dies is 3.96, 3.66 and 5.50 mV at tt, ss and ff on the offset bench. The
+first planted fault (input pair at minimum length) still takes the sigma
+to 10.6 mV at ff.
+
 4. Row decoder
 ==============
 
@@ -254,13 +269,83 @@ does not need. These shares are estimates from block runs, not a measured
 breakdown of the macro. The 7.41 pJ itself was mostly an integration error
 (note 1.7): with the gear method the same netlist takes 5.82 pJ.
 
+The energy bench now reads each periphery block's supply pin. With the
+sense amplifier's preamplifier and the drawn column simulated from its
+extraction, the read cycle takes 7.37 pJ at tt, against 5.90 pJ with the
+same netlists but the schematic column. The shares are given below, from
+the same transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Block
+     - Extracted column (pJ)
+     - Schematic column (pJ)
+   * - row decoder (pin VDD_DEC)
+     - 1.55
+     - 1.28
+   * - VPP generator (VDD_VPP)
+     - 0.00
+     - 0.00
+   * - write drivers (VDD_WRITE)
+     - 0.34
+     - 0.34
+   * - reference (VDD_REF)
+     - 2.08
+     - 2.08
+   * - columns: cells, precharge, mux, sense amplifiers (VDD)
+     - 3.40
+     - 2.20
+   * - total
+     - 7.37
+     - 5.90
+
+The drawn sense amplifier's wiring, spread over a 22 um wide periphery,
+adds 1.2 pJ in the four columns, and the decoder pays 0.26 pJ more to drive
+the extracted column's word and control lines. The clock gate on the DIN
+registers and the decoder's savings (a latch-based clock gate, and input
+latches in place of the input registers) were drafted but are not in the
+macro yet. The DIN registers can save at most the write drivers' 0.34 pJ,
+so the decoder's savings alone cannot close the remaining 1.4 pJ, and the
+row also needs a tighter sense-amplifier layout. The row stays open in
+signoff/pending. Attempts recorded so far: the first cut (7.41 pJ, an
+integration error) and this one (7.37 pJ on the extracted column).
+
 5.3 Standby current over the stretch row
 ----------------------------------------
 
 In standby at ff and 70 C the macro draws 6.71 uA against the 5 uA stretch
 row. The sense amplifiers leak about 0.27 uA each there, and the registers
 and gates use 0.15 um PMOS devices, which leak about 32 nA/um at ff and 70 C.
-Longer PMOS devices in the always-powered logic are the planned fix.
+The standby bench now reads each supply pin in the same transient, which
+gives the breakdown below at ff and 70 C (commit 06dce7d, first-cut sense
+amplifier, drawn column extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Block
+     - Current (uA)
+   * - row decoder
+     - 3.57
+   * - write drivers
+     - 1.93
+   * - VPP generator
+     - 0.12
+   * - reference
+     - 0.00
+   * - columns (cells, precharge, mux, sense amplifiers)
+     - 0.89
+   * - total
+     - 6.52
+
+The decoder and the write drivers take 84% of it, in their registers and
+static gates, which stay powered in standby. Longer channels on the PMOS
+devices that are off in standby (the output stage of each write driver,
+whose WBL is held at 0 V, and the register keepers) cost nothing in the
+read path, and are the next fix. They were not made in this cut.
 
 6. Drawn column
 ===============
@@ -583,3 +668,41 @@ its row.
      - 736 mV, 7.69 ns, -44.8 mV
      - 0.81 ns, 0
      - -53.9 mV
+
+8. Step halving
+===============
+
+``make step-check`` writes a copy of each bench with its maximum step
+halved (benches/step_check.py), simulates both at one corner without
+mismatch and compares every figure. A figure passes when it moves by less
+than 2% of the larger of its value and one unit of its scale (1 LSB, 10 mV,
+1 ns, 1 pJ), and a count when it does not move. The runs below used
+commit ee0727e. Every figure passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Bench
+     - Figure: normal, halved
+     - Largest move
+   * - read at tt
+     - margin 815.511, 815.511 mV; access 4.914, 4.912 ns; balance 0.5403,
+       0.5413 LSB
+     - 0.10% (balance)
+   * - column at tt
+     - margin 809.04, 809.01 mV; access 5.041, 5.051 ns; offset -66.19,
+       -66.19 mV
+     - 0.29% of 1 LSB (stored-0 loss)
+   * - offset at tt
+     - offset -58.13, -58.13 mV
+     - 0.00%
+   * - sense_range at tt
+     - slowest decision 0.5497, 0.5498 ns; wrong 0, 0
+     - 0.04% (kick)
+
+The march, energy, retention and standby benches were not rerun with their
+step halved on this netlist. Their step was checked the other way on the
+read bench, where a cap of 1 ns instead of 0.5 ns moved no figure by more
+than 0.01% (note 1.9), and on the energy bench, where gear at 0.1 ns and
+0.5 ns agreed within 0.2% (note 1.7).

@@ -149,8 +149,9 @@ held for the plan and are fixed in the first circuit.
 
 The first transistor-level cut was read again, with its march rerun at ff
 and the sense amplifier rerun alone with a 5 ps step, and the revised plan
-was then read once more. Each finding below is fixed in the sources, and
-its cover is a row or a recorded run of this project.
+was then read once more. Each finding below names its fix and its cover,
+a row or a recorded run of this project, or says plainly that the fix is
+not in the macro yet.
 
 .. list-table::
    :header-rows: 1
@@ -175,12 +176,13 @@ its cover is a row or a recorded run of this project.
        nanoseconds of the boost, above the 2.15 V ceiling, and the march's
        VPP window started 4 ns after the edge.
      - high
-     - The VPP generator is a leaf of its own with a limiter that acts on
-       the peak. The march prints the VPP and WWL peaks over the whole run
-       and the largest gate-oxide voltage of the cells.
-     - vpp bench rows ``vpp_peak``, ``wwl_peak`` and ``vpp_floor`` at every
-       corner; march figures ``vpp_peak_v``, ``wwl_peak_v``,
-       ``oxide_max_v``
+     - The VPP generator is a leaf of its own (gamet_vpp), and the march
+       prints the VPP and WWL peaks over the whole run and the largest
+       gate-oxide voltage of the cells. The limiter that acts on the peak
+       is not in the macro yet: the first cut's clamp still lets WWL reach
+       2.35 V at tt and 2.45 V at ff.
+     - march figures ``vpp_peak_v``, ``wwl_peak_v``, ``oxide_max_v``; not
+       yet covered by a row (``vpp-limiter`` in signoff/pending)
    * - R13
      - The ripple reads alternated word (0, 0) and word (0, 1), so every
        stored 1 was read through a schematic column.
@@ -192,9 +194,11 @@ its cover is a row or a recorded run of this project.
      - Read energy 7.41 pJ at tt against 6 pJ.
      - high
      - The figure was an artefact of the trapezoidal rule (design notes,
-       section 1). The DIN registers load only in write cycles and the
-       energy bench prints each block's share.
-     - read_energy row; per-block shares in the README
+       note 1.7): 5.82 pJ with gear on the schematic column. The energy
+       bench prints each block's share. With the drawn column extracted the
+       cycle takes 7.37 pJ, and the DIN clock gate is not in the macro yet.
+     - read_energy row, open in signoff/pending; per-block shares in the
+       design notes, note 5.2
    * - R15
      - The nfet input pair made no decision against REF at code 4 or below
        at ss, so search B measured the amplifier and not the cell.
@@ -221,16 +225,17 @@ its cover is a row or a recorded run of this project.
        row's data.
      - high
      - The gate's enable is the unregistered WE held by a latch that is
-       transparent while CLK is low.
-     - march at every corner (writes after reads in cycles 7 and 87)
+       transparent while CLK is low. Drafted, not in the macro yet.
+     - not yet covered; the march writes after a read in cycle 87 at every
+       corner
    * - R19
      - The write device is a source follower, so a VPP of 2.0 V writes a 1
        of only 0.82 to 0.94 V at ss and fs, 0 C and 1.62 V.
      - high
-     - The VPP floor is set from a sweep of the written SN after WWL falls
-       against VPP at ss and fs.
-     - vpp_sweep bench (design notes, section 4); march and read rows at ss
-       and fs
+     - The VPP floor is to be set from a sweep of the written SN after WWL
+       falls against VPP at ss and fs, with the limiter.
+     - not yet covered (with the VPP limiter); march and read rows hold at
+       ss and fs with the first-cut VPP
    * - R20
      - With column 4g+1 reduced to a load, the trim's search B and final
        check read 0000 at every code and the fail flag rises on every die.
@@ -249,6 +254,8 @@ its cover is a row or a recorded run of this project.
    * - R22
      - Gating the DIN registers alone leaves about 6.5 pJ.
      - high
-     - The decoder gives up part of its clock and register energy as
-       well, and the per-block shares are measured.
-     - read_energy row; energy bench per-block figures
+     - The per-block shares are measured (decoder 1.55 pJ of 7.37 pJ on
+       the extracted column). The decoder's savings are not in the macro
+       yet.
+     - read_energy row, open in signoff/pending; energy bench per-block
+       figures

@@ -11,7 +11,9 @@ The write word line runs from VPP, a node that is bootstrapped above VDD at
 each write and clamped near 2.05 V whatever the supply, so the stored 1
 starts above the gated diode's threshold and the diode lifts it further when
 the read word line rises. The read bit line is sensed near full swing against
-a reference at mid rail.
+a reference at mid rail. Column 4g of each group is drawn in Magic from the
+kit's device generators, and every bench that places it simulates its
+extracted netlist.
 
 ## 1. Block diagram
 
@@ -25,14 +27,14 @@ drives DOUT[g], and CS selects column 4g+CS in every group.
    | gamet_row_decoder    |                        | WBL[15:0]
    |  input registers,    |  WWL[15:0] RWL[15:0]   |
    |  predecode, RWL and  |======+=================+====================+
-   |  VPP WWL drivers,    |      | gamet_cell x 16 rows x 16 columns    |
-   |  VPP bootstrap and   |      +---+--------+--------+--------+-------+
-   |  clamp, PRE_B, SAE,  |        RBL0     RBL1     RBL2     RBL3  (per group)
-   |  SEL[3:0]            |      gamet_precharge x16 (PRE_B)
-   +---+------+------+----+      gamet_mux_switch x16 ----> INP of the group
-       |      |      +-- SEL, SEL_B                            |
-       |      +------- SAE ------------------------> gamet_sense_amp x4 --> DOUT[3:0]
-     PRE_B                                                     ^ INN
+   |  VPP WWL drivers,    |      | column 4g: gamet_column (drawn)      |
+   |  PRE_B, SAE, SEL     |      | columns 4g+1..4g+3: gamet_bitline    |
+   +--+---+------+----+---+      +---+--------+--------+--------+-------+
+      |   |      |    |             RBL0     RBL1     RBL2     RBL3  (per group)
+      |   |      |    +-- VPP <-- gamet_vpp (bootstrap, clamp)
+      |   |      +-- SEL, SEL_B --> mux switches --> MUXOUT of the group
+      |   +------- SAE -----------> gamet_sense_amp x4 (one in each drawn column) --> DOUT[3:0]
+    PRE_B                                                     ^ INN
    TRIM[3:0], STBY --> gamet_reference (res_high_po string, tap tree, MIM) --> REF
 ```
 
@@ -93,28 +95,41 @@ netlists in macro/. The table lists the leaf blocks and their ports.
 | gamet_cell | WWL WBL RWL RBL VSS | write device (1 um long), read drive, read select, gated diode |
 | gamet_precharge | PRE_B RBL VDD | one PMOS |
 | gamet_mux_switch | SEL SEL_B RBL MUXOUT VDD VSS | one transmission gate |
-| gamet_sense_amp | INP INN SAE OUT VDD VSS | StrongARM with formed-channel input pair, output latch |
+| gamet_sense_amp | INP INN SAE OUT VDD VSS | StrongARM with formed-channel nfet input pair, pfet preamplifier for the low reference codes, output latch |
+| gamet_column | WWL0..15 RWL0..15 WBL RBL PRE_B SEL SEL_B MUXOUT SAE REF DOUT VDD VSS | the drawn column: 16 cells, precharge, one mux switch, the sense amplifier |
 | gamet_write_driver | DIN CLK WEN WBL VDD VSS | DIN register, gate with WEN, inverter output |
 | gamet_reference | TRIM3..0 STBY REF VDD VSS | 32-unit res_high_po string of 62 kohm, 16:1 tap tree, MIM capacitor |
-| gamet_row_decoder | CLK WE RE STBY A3..0 CS1..0 WWL0..15 RWL0..15 PRE_B SAE SEL0..3 SEL_B0..3 WEN VDD VSS | input registers, 2+2 predecode, RWL drivers, VPP level-shifted WWL drivers, VPP bootstrap and clamp, SAE chain, column decode |
+| gamet_row_decoder | CLK WE RE STBY A3..0 CS1..0 WWL0..15 RWL0..15 PRE_B SAE SEL0..3 SEL_B0..3 WEN WRITE AWAKE VPP VDD VSS | input registers, 2+2 predecode, RWL drivers, VPP level-shifted WWL drivers, SAE chain, column decode |
+| gamet_vpp | WRITE AWAKE VPP VDD VSS | VPP bootstrap with its MIM capacitor, level-shifted precharge switch and diode clamp |
 | gamet_input_flop | D CLK Q VDD VSS | rising-edge input register |
 
 A, CS, WE, RE and STBY are registered in the row decoder and DIN in each
 write driver at the rising edge of CLK, so the inputs may change 0.5 ns after
 that edge and the access holds for the whole cycle.
 
+The macro gamet_macro has one supply pin for each periphery block (VDD_DEC,
+VDD_VPP, VDD_WRITE, VDD_REF) beside VDD, which feeds the columns. They are
+joined on the chip's rail. The benches join them through 1 mohm, whose
+currents give each block's share of the energy and of the standby current.
+
+The drawn column measures 22.15 x 97.36 um (2156.4 um2, reported by the
+sign-off from the layout). Its periphery fits the 22.84 um of the four
+columns that share the sense amplifier. doc/gamet_column_layout.png shows
+it, made by doc/plot_layout.py from the GDS that `make layout` writes.
+
 ## 4. Sources
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a leaf block: cell, precharge, mux switch, sense amplifier, write driver, reference, row decoder, input register |
-| macro/ | gamet_bitline, gamet_column, gamet_group and gamet_macro, with the estimated wire loads |
+| cells/ | one SPICE subcircuit a leaf block |
+| macro/ | gamet_bitline (a schematic column with its estimated wire loads), gamet_outer and gamet_outer_load (columns 4g+2 and 4g+3, whole or as the loads they present), gamet_group and gamet_macro |
+| layout/ | gamet_column.tcl, the Magic script that draws the column |
 | rtl/ | gamet_trim.sv, the test-mode trim controller |
 | tb/ | gamet_read_seq.sv, the read testbench's sequencer that runs the trim controller inside ngspice |
-| benches/ | ngspice decks (march, read, offset, retention, energy, standby) and their Python stimulus and checks |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the project's own Python |
-| doc/ | design review table and design notes |
+| benches/ | ngspice decks (march, read, column, offset, sense_range, retention, energy, standby), the shared macro instance, the crossing configurations, and the Python stimulus, read check and step-halving check |
+| signoff/ | the two sign-off configurations, their locked limits and the pending list |
+| tests/ | pytest tests of the project's own Python, their cases and the planted faults |
+| doc/ | design review table, design notes, the layout picture and its script |
 
 ## 5. Verification
 
@@ -130,9 +145,21 @@ The test command is:
 make test
 ```
 
-It runs the pytest tests of the project's Python, then `signoff run
-signoff/gamet.toml` whole, then prints signoff/pending. `make sim` runs the
-march of the whole macro at the typical corner alone. `.ci/run` installs the
-Python packages and calls `make test`. The tools it needs from the machine
-are ngspice 45 with d_cosim, Icarus Verilog 13, GNU make, Python 3 and
+It runs the pytest tests of the project's Python, draws the column, runs
+`signoff run` whole on signoff/gamet.toml (the macro, kind models) and on
+signoff/column.toml (the drawn column, kind analog, with DRC, LVS and its
+own row), and then prints signoff/pending. `.ci/run` installs the Python
+packages and calls `make test`. The tools it needs from the machine are
+ngspice 45 with d_cosim, Icarus Verilog 13, Magic, GNU make, Python 3 and
 `signoff`, with the SKY130 kit under $PDK_ROOT.
+
+Two make targets run outside CI, and their results are recorded in the
+design notes:
+
+| Target | Runs |
+|---|---|
+| `make step-check` | each bench once more with its maximum step halved, and compares the figures (at most 2% of the figure or of one unit of its scale, and no count by one) |
+| `make crossings` | each block's shortest bench and the march at four crossings beyond the locked corners (benches/crossings.toml) |
+
+`make sim` runs the march of the whole macro at the typical corner alone,
+and `make layout` draws the column.
