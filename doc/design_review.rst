@@ -212,7 +212,8 @@ not in the macro yet.
      - The read bench keeps the decoder, the reference and each group's
        read path with their loads and reduces columns 4g+2 and 4g+3 to the
        loads they present.
-     - ``cpu_s`` of every bench; the CI total in the README
+     - ``cpu_s`` of every bench; the CI total in the README (62 minutes,
+       366 CPU-minutes, still over the 35 minutes)
    * - R17
      - When WWL falls, a written 0 is kicked to -0.34 V at ff and a written
        1 loses about as much.
@@ -250,7 +251,8 @@ not in the macro yet.
      - high
      - Each bench's CPU time is measured and printed; the budget is recast
        on 8 cores.
-     - ``cpu_s`` of every bench; the CI total in the README
+     - ``cpu_s`` of every bench; the CI total in the README (62 minutes,
+       still over the 35 minutes)
    * - R22
      - Gating the DIN registers alone leaves about 6.5 pJ.
      - high

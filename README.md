@@ -40,50 +40,82 @@ drives DOUT[g], and CS selects column 4g+CS in every group.
 
 ## 2. Results
 
-The table below gives every figure of the locked rows as the benches printed
-it. All figures come from schematic (transistor-level) runs with estimated
-wire loads. Nothing is extracted yet, and the model does not exist yet.
-The figures were printed by one whole `signoff run signoff/gamet.toml` on
-this machine (8 cores, 39 minutes for all benches). Read rows hold three
-fixed-seed dies at each corner, the offset row 30. Every figure is from a
-schematic run.
+The table below gives every locked row at every corner, as the benches
+printed it in the whole `signoff run` of `.ci/run` on a fresh clone of
+commit ba85ca0 (8 cores). Read rows hold three fixed-seed dies at each
+corner, the offset row 30. The margin and access rows run on the extracted
+drawn column (column 4g of every group) with the other 15 columns as
+schematics with estimated wire loads. Every other row is from the
+schematic, with the drawn column extracted wherever the bench places it.
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
-| march_typical, march (errors of 84 words) | 0 | 0 | 0 | **20** | 0 | 0 | schematic, march bench |
-| read_margin, worst die (mV) | at least 60 | 813 | 715 | 887 | 723 | 717 | schematic, read bench |
-| read_access, worst die (ns) | at most 10 | 4.28 | 6.44 | 3.26 | 5.68 | 5.32 | schematic, read bench |
-| trim_balance, worst die (LSB) | at most 2 | 0.31 | 0.30 | 0.38 | 0.30 | 0.31 | schematic, read bench |
-| sense_offset, sigma of 30 (mV) | at most 8 | 4.55 | 3.75 | 6.43 | 4.53 | 3.80 | schematic, offset bench |
-| retention, errors at 10 us | 0 | | | 0 (1.62 V, 70 C) | | | schematic, retention bench |
-| read_energy (pJ) | at most 6 | **7.41** | | | | | schematic, energy bench |
-| retention_100us, stretch | 0 | | | 0 (1.62 V, 70 C) | | | schematic, retention bench |
-| standby_current, stretch (uA) | at most 5 | | | **6.71** | | | schematic, standby bench |
+| march_typical, march (errors of 84 words) | 0 | 0 | 0 | 0 | 0 | 0 | march bench, extracted column |
+| read_margin, worst die (mV) | at least 60 | 807 | 735 | 835 | 725 | 740 | read bench, extracted column |
+| read_access, worst die (ns) | at most 10 | 4.92 | 7.48 | 3.72 | 6.53 | 6.07 | read bench, extracted column |
+| trim_balance, worst die (LSB) | at most 2 | 0.64 | 0.64 | 0.62 | 0.63 | 0.67 | read bench, column 4g extracted, 4g+1 schematic |
+| sense_offset, sigma of 30 (mV) | at most 8 | 3.96 | 3.51 | 5.50 | 3.86 | 3.65 | offset bench, schematic |
+| retention, errors at 10 us | 0 | | | 0 (1.62 V, 70 C) | | | retention bench |
+| read_energy (pJ) | at most 6 | **7.37** | | | | | energy bench, extracted column |
+| retention_100us, stretch | 0 | | | 0 (1.62 V, 70 C) | | | retention bench |
+| standby_current, stretch (uA) | at most 5 | | | **6.54** | | | standby bench |
 
-Figures in bold miss their limit and stand in signoff/pending, with the model
-access, the trim logic's bench and flow, and every part not yet built. The
-extracted column does not exist yet, so the margin and access rows are held
-on the schematic with estimated wire loads only.
+Figures in bold miss their limit. read_energy stands in signoff/pending with
+the model access, the trim logic's bench and flow, and every part not yet
+built (design notes, note 5.2). The standby row is a stretch row and gates
+nothing.
 
-The benches also print the figures below, from the same run at tt.
+The drawn column's own configuration, signoff/column.toml, holds the row
+below on the extracted column alone, from the same CI run.
 
-| Figure | Value | Source |
-|---|---|---|
-| VPP during writes, tt (V) | 2.08 to 2.19 | march bench |
-| VPP during writes, ss / ff / sf / fs (V) | 2.08 to 2.20 / 2.03 to 2.08 / 1.87 to 2.05 / 2.00 to 2.12 | march bench |
-| Largest read-drive gate voltage, tt / ff (V) | 1.82 / 1.99 | march bench, columns 0 and 1 of group 0 |
-| Stored 0 loss at sense, worst die at tt (LSB) | 0.04 | read bench |
-| Stored 1 residue at sense, worst die at tt (LSB) | 0.00 | read bench |
-| Written SN of a 1 at ff, 1.62 V, 70 C (V) | 1.206, 1.157 after 100 us | retention bench |
-| CPU time of the march, one corner (CPU-minutes) | 13 | march bench |
-| CPU time of the read bench, one die (CPU-minutes) | 14 | read bench |
-| CPU time of one offset sample (CPU-seconds) | about 2 | offset bench |
-| CPU time of retention, energy and standby (CPU-seconds) | 174, 66, 38 | their benches |
-| CPU time of one macro cycle at tt (CPU-seconds) | about 6 | march less energy, over their 113 extra cycles |
+| Row | Limit | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|---|
+| column_margin, worst die (mV) | at least 60 | 804 | 731 | 842 | 717 | 733 | column bench, extracted |
 
-The whole run costs about 290 CPU-minutes, over the 200 CPU-minute budget of
-the plan, so CI needs more than its limit on a two-core machine. The read
-bench takes most of it.
+The project's own rows of signoff/gamet.toml are the following.
+
+| Row | Limit | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|---|
+| sense_range, slowest decision over codes 0 to 15 and both data (ns) | at most 4 | 0.55 | 0.81 | 0.41 | 0.72 | 0.67 | sense_range bench, schematic |
+| sense_range_errors | 0 | 0 | 0 | 0 | 0 | 0 | sense_range bench, schematic |
+
+The benches also print the figures below, from the same run.
+
+| Figure | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|
+| VPP and WWL peak over the whole run (V) | 2.35 | 2.21 | 2.45 | 2.11 | 2.16 | march bench |
+| Largest gate-oxide voltage of the cells (V) | 2.36 | 2.21 | 2.45 | 2.11 | 2.16 | march bench, columns 1 and 2 of group 0 |
+| Lowest VPP inside the write pulses (V) | 2.08 | 2.07 | 2.02 | 1.87 | 2.00 | march bench |
+
+The VPP and WWL peaks pass 2.15 V at tt, ss, ff and fs, and VPP drops below 2.0 V
+at sf, because the VPP generator is still the first cut's clamp. The
+limiter is listed in signoff/pending.
+
+The read energy of 7.37 pJ at tt divides into the decoder (1.55 pJ), the
+reference (2.08 pJ), the write drivers (0.34 pJ), the VPP generator (under
+0.01 pJ) and the columns with their sense amplifiers (3.40 pJ), from the
+supply pins of the same transient. The standby current at ff divides into
+the decoder (3.57 uA), the write drivers (1.93 uA), the VPP generator
+(0.12 uA), the reference (under 0.01 uA) and the columns (0.91 uA). The
+written SN of a 1 at ff, 1.62 V and 70 C is 1.223 V, 1.218 V after 10 us and
+1.174 V after 100 us (retention bench).
+
+The CPU time of one run is given below, as the benches printed it in that
+CI run with all eight cores busy.
+
+| Bench | CPU time of one run |
+|---|---|
+| march, whole macro, one corner | 20 to 23 CPU-minutes |
+| read, one die | 13.5 to 16.3 CPU-minutes |
+| column, one die | about 35 CPU-seconds |
+| offset, one die | about 3 CPU-seconds |
+| sense_range, one corner | about 8 CPU-seconds |
+| energy, retention, standby | 141, 328 and 82 CPU-seconds |
+
+The whole CI run took 62 minutes (366 CPU-minutes) on 8 cores, over the
+35 minutes of the plan. The march and the read bench take most of it
+(design notes, note 1.9). On a two-core machine the same run would exceed
+CI's 120-minute limit.
 
 ## 3. Blocks
 
