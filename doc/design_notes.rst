@@ -196,7 +196,8 @@ the decision. Its long channels keep it weak near mid rail, where the nfet
 pair sets the offset. The sense_range bench sweeps the 16 codes and both
 data in one deck: the slowest decision is 0.55 ns at tt with no wrong one,
 and 0.41 to 0.81 ns at the crossings (section 7). The offset sigma of 30
-dies is 3.96, 3.66 and 5.50 mV at tt, ss and ff on the offset bench. The
+dies is 3.96, 3.51, 5.50, 3.86 and 3.65 mV at tt, ss, ff, sf and fs on the
+offset bench (CI run of commit ba85ca0). The
 first planted fault (input pair at minimum length) still takes the sigma
 to 10.6 mV at ff.
 
