@@ -20,22 +20,24 @@ XDEC CLK WE RE STBY A3 A2 A1
 + SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 WEN WRITE AWAKE
 + VPP VDD_DEC VSS gamet_row_decoder
 XVPP WRITE AWAKE VPP VDD_VPP VSS gamet_vpp
-XWD0 DIN0 CLK WEN WBL0 VDD_WRITE VSS gamet_write_driver
-XWD1 DIN1 CLK WEN WBL1 VDD_WRITE VSS gamet_write_driver
-XWD2 DIN2 CLK WEN WBL2 VDD_WRITE VSS gamet_write_driver
-XWD3 DIN3 CLK WEN WBL3 VDD_WRITE VSS gamet_write_driver
-XWD4 DIN4 CLK WEN WBL4 VDD_WRITE VSS gamet_write_driver
-XWD5 DIN5 CLK WEN WBL5 VDD_WRITE VSS gamet_write_driver
-XWD6 DIN6 CLK WEN WBL6 VDD_WRITE VSS gamet_write_driver
-XWD7 DIN7 CLK WEN WBL7 VDD_WRITE VSS gamet_write_driver
-XWD8 DIN8 CLK WEN WBL8 VDD_WRITE VSS gamet_write_driver
-XWD9 DIN9 CLK WEN WBL9 VDD_WRITE VSS gamet_write_driver
-XWD10 DIN10 CLK WEN WBL10 VDD_WRITE VSS gamet_write_driver
-XWD11 DIN11 CLK WEN WBL11 VDD_WRITE VSS gamet_write_driver
-XWD12 DIN12 CLK WEN WBL12 VDD_WRITE VSS gamet_write_driver
-XWD13 DIN13 CLK WEN WBL13 VDD_WRITE VSS gamet_write_driver
-XWD14 DIN14 CLK WEN WBL14 VDD_WRITE VSS gamet_write_driver
-XWD15 DIN15 CLK WEN WBL15 VDD_WRITE VSS gamet_write_driver
+* The DIN registers load only in write cycles, from the clock gate on WE.
+XCG CLK WE WCLK VDD_WRITE VSS gamet_clock_gate
+XWD0 DIN0 WCLK WEN WBL0 VDD_WRITE VSS gamet_write_driver
+XWD1 DIN1 WCLK WEN WBL1 VDD_WRITE VSS gamet_write_driver
+XWD2 DIN2 WCLK WEN WBL2 VDD_WRITE VSS gamet_write_driver
+XWD3 DIN3 WCLK WEN WBL3 VDD_WRITE VSS gamet_write_driver
+XWD4 DIN4 WCLK WEN WBL4 VDD_WRITE VSS gamet_write_driver
+XWD5 DIN5 WCLK WEN WBL5 VDD_WRITE VSS gamet_write_driver
+XWD6 DIN6 WCLK WEN WBL6 VDD_WRITE VSS gamet_write_driver
+XWD7 DIN7 WCLK WEN WBL7 VDD_WRITE VSS gamet_write_driver
+XWD8 DIN8 WCLK WEN WBL8 VDD_WRITE VSS gamet_write_driver
+XWD9 DIN9 WCLK WEN WBL9 VDD_WRITE VSS gamet_write_driver
+XWD10 DIN10 WCLK WEN WBL10 VDD_WRITE VSS gamet_write_driver
+XWD11 DIN11 WCLK WEN WBL11 VDD_WRITE VSS gamet_write_driver
+XWD12 DIN12 WCLK WEN WBL12 VDD_WRITE VSS gamet_write_driver
+XWD13 DIN13 WCLK WEN WBL13 VDD_WRITE VSS gamet_write_driver
+XWD14 DIN14 WCLK WEN WBL14 VDD_WRITE VSS gamet_write_driver
+XWD15 DIN15 WCLK WEN WBL15 VDD_WRITE VSS gamet_write_driver
 XREF TRIM3 TRIM2 TRIM1 TRIM0 STBY REF VDD_REF VSS gamet_reference
 
 * groups, column 4g+CS of group g
@@ -108,6 +110,7 @@ CPRE  PRE_B VSS 12f
 CSAE  SAE   VSS 12f
 CREF  REF   VSS 12f
 CWEN  WEN   VSS 12f
+CWCLK WCLK  VSS 12f
 CSEL0  SEL0   VSS 12f
 CSELB0 SEL_B0 VSS 12f
 CSEL1  SEL1   VSS 12f
