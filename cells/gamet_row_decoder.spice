@@ -44,6 +44,22 @@ XPC  Y   C   P2  VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.
 .ends gamet_row_decoder_nor3
 
 * ---------------------------------------------------------------------------
+* input latch, open while OPEN is high
+* ---------------------------------------------------------------------------
+
+* The keeper is weak and not clocked, so the pin overrides it through the gate.
+.subckt gamet_row_decoder_latch D OPEN OPEN_B Q QB VDD VSS
+XTN  D   OPEN   M   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP  D   OPEN_B M   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKN  M   QB     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKP  M   QB     VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB  QB  M      VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB  QB  M      VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNQ  Q   QB     VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPQ  Q   QB     VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends gamet_row_decoder_latch
+
+* ---------------------------------------------------------------------------
 * VDD to VPP level shifter, thick oxide
 * ---------------------------------------------------------------------------
 
@@ -93,48 +109,39 @@ XWD    WWL    WSB    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + PRE_B SAE SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 WEN WRITE AWAKE VPP VDD VSS
 
-* input registers
-XFA0     A0    CLK A0Q   VDD VSS gamet_input_flop
-XFA1     A1    CLK A1Q   VDD VSS gamet_input_flop
-XFA2     A2    CLK A2Q   VDD VSS gamet_input_flop
-XFA3     A3    CLK A3Q   VDD VSS gamet_input_flop
-XFCS0    CS0   CLK CS0Q  VDD VSS gamet_input_flop
-XFCS1    CS1   CLK CS1Q  VDD VSS gamet_input_flop
-XFWE     WE    CLK WEQ   VDD VSS gamet_input_flop
-XFRE     RE    CLK REQ   VDD VSS gamet_input_flop
-* STBY is also registered, so that leaving standby mid-cycle starts no access
-XFSTBY   STBY  CLK STQ   VDD VSS gamet_input_flop
-
-* register complements
-XIA0    A0Q     A0B     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
-XIA1    A1Q     A1B     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
-XIA2    A2Q     A2B     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
-XIA3    A3Q     A3B     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
-XICS0   CS0Q    CS0B    VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
-XICS1   CS1Q    CS1B    VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
-XIWE    WEQ     WEB     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
-XIRE    REQ     REB     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+* input latches
+* They are open while CLK is low and no word line is enabled, and close at
+* the rising edge, so the address is decoded during the precharge phase.
+* Opening waits for ENB, so that READ and WRITE fall before a new address
+* reaches the predecode.
+XLA0     A0    OPEN OPEN_B A0Q   A0B   VDD VSS gamet_row_decoder_latch
+XLA1     A1    OPEN OPEN_B A1Q   A1B   VDD VSS gamet_row_decoder_latch
+XLA2     A2    OPEN OPEN_B A2Q   A2B   VDD VSS gamet_row_decoder_latch
+XLA3     A3    OPEN OPEN_B A3Q   A3B   VDD VSS gamet_row_decoder_latch
+XLCS0    CS0   OPEN OPEN_B CS0Q  CS0B  VDD VSS gamet_row_decoder_latch
+XLCS1    CS1   OPEN OPEN_B CS1Q  CS1B  VDD VSS gamet_row_decoder_latch
+XLWE     WE    OPEN OPEN_B WEQ   WEB   VDD VSS gamet_row_decoder_latch
+XLRE     RE    OPEN OPEN_B REQ   REB   VDD VSS gamet_row_decoder_latch
+* STBY is also latched, so that leaving standby mid-cycle starts no access
+XLSTBY   STBY  OPEN OPEN_B STQ   STQB  VDD VSS gamet_row_decoder_latch
 
 * clock buffer
-XCK1    CLK     CKB     VDD VSS gamet_row_decoder_inv wn=0.84 wp=1.68
-* drives the enables, the delay line and the precharge clock
-XCK2    CKB     CK      VDD VSS gamet_row_decoder_inv wn=1.26 wp=2.52
+XCK1    CLK     CKB     VDD VSS gamet_row_decoder_inv
+XCK2    CKB     CK      VDD VSS gamet_row_decoder_inv
 
-* delayed clock, covers register clock-to-Q and predecode
-XCD1    CK      CD1     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=0.3 plen=0.3
-XCD2    CD1     CD2     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=0.3 plen=0.3
-XCD3    CD2     CKDB    VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=0.3 plen=0.3
-XCD4    CKDB    CKD     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+* latch enable
+XLO1    CKB     ENB     OPEN_B  VDD VSS gamet_row_decoder_nand2
+XLO2    OPEN_B  OPEN    VDD VSS gamet_row_decoder_inv
 
 * access enables
 XAWK    STBY    STQ     AWAKE   VDD VSS gamet_row_decoder_nor2
-XENB    CK      CKD     AWAKE   ENB     VDD VSS gamet_row_decoder_nand3
+XENB    CK      AWAKE   ENB     VDD VSS gamet_row_decoder_nand2
 * a write wins when WE and RE are both set
-XRDE    ENB     REB     WEQ     READ    VDD VSS gamet_row_decoder_nor3 wn=0.84 wp=3.36
-XWRE    ENB     WEB     WRITE   VDD VSS gamet_row_decoder_nor2 wn=0.84 wp=3.36
+XRDE    ENB     REB     WEQ     READ    VDD VSS gamet_row_decoder_nor3 wn=0.6 wp=2
+XWRE    ENB     WEB     WRITE   VDD VSS gamet_row_decoder_nor2 wn=0.6 wp=2.52
 
-* precharge clock, rises with CK and falls after the word lines
-XPR1    CKB     CKDB    PCK     VDD VSS gamet_row_decoder_nand2
+* precharge clock, rises with CK and falls after the replica word line
+XPR1    CKB     SD1     PCK     VDD VSS gamet_row_decoder_nand2 wn=0.42 wp=0.42
 XPR2    PCK     AWAKE   PBN     VDD VSS gamet_row_decoder_nand2 wn=0.84 wp=1.68
 * 40 fF of precharge gates
 XPRD    PBN     PRE_B   VDD VSS gamet_row_decoder_inv wn=2 wp=5
@@ -151,10 +158,10 @@ XLI2    LOWN2   LOW2    VDD VSS gamet_row_decoder_inv wn=1 wp=2
 XLI3    LOWN3   LOW3    VDD VSS gamet_row_decoder_inv wn=1 wp=2
 
 * predecode A3 A2, qualified by the read and write enables
-XHRN0   A3B     A2B     READ    HRN0    VDD VSS gamet_row_decoder_nand3
-XHRN1   A3B     A2Q     READ    HRN1    VDD VSS gamet_row_decoder_nand3
-XHRN2   A3Q     A2B     READ    HRN2    VDD VSS gamet_row_decoder_nand3
-XHRN3   A3Q     A2Q     READ    HRN3    VDD VSS gamet_row_decoder_nand3
+XHRN0   A3B     A2B     READ    HRN0    VDD VSS gamet_row_decoder_nand3 wn=0.84 wp=0.42
+XHRN1   A3B     A2Q     READ    HRN1    VDD VSS gamet_row_decoder_nand3 wn=0.84 wp=0.42
+XHRN2   A3Q     A2B     READ    HRN2    VDD VSS gamet_row_decoder_nand3 wn=0.84 wp=0.42
+XHRN3   A3Q     A2Q     READ    HRN3    VDD VSS gamet_row_decoder_nand3 wn=0.84 wp=0.42
 XHRI0   HRN0    HIGHR0  VDD VSS gamet_row_decoder_inv wn=1 wp=2
 XHRI1   HRN1    HIGHR1  VDD VSS gamet_row_decoder_inv wn=1 wp=2
 XHRI2   HRN2    HIGHR2  VDD VSS gamet_row_decoder_inv wn=1 wp=2
@@ -204,20 +211,18 @@ XSB3    SEL3    SEL_B3  VDD VSS gamet_row_decoder_inv wn=1 wp=2
 * sense enable
 * Replica of the read word-line path, loaded by the first chain gate, so the
 * chain starts from RWL timing at every corner.
-XRP1    READ    VDD     VDD     RPN     VDD VSS gamet_row_decoder_nand3
-XRP2    RPN     RPH     VDD VSS gamet_row_decoder_inv wn=1 wp=2
-XRP3    RPH     VDD     RPSB    VDD VSS gamet_row_decoder_nand2 wn=1 wp=1
+XRP1    READ    VDD     VDD     RPN     VDD VSS gamet_row_decoder_nand3 wn=0.42 wp=0.42
+XRP2    RPN     RPH     VDD VSS gamet_row_decoder_inv
+XRP3    RPH     VDD     RPSB    VDD VSS gamet_row_decoder_nand2
 * a quarter of the RWL driver for a 25 fF load
 XRP4    RPSB    RPWL    VDD VSS gamet_row_decoder_inv wn=0.42 wp=1
-* Chain of long-channel inverters. Its first gate is the replica load.
-* The falling stages set the delay through the long NMOS, so it tracks
-* the cell at the slow NMOS corners.
+* Two long-channel inverters. The first is the replica load, and the long
+* NMOS gate of the second is the load that sets the delay through the first,
+* so the delay tracks the cell at the slow NMOS corners.
 XSC1    RPWL    SD1     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=4
-XSC2    SD1     SD2     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=4
-XSC3    SD2     SD3     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=4
-XSC4    SD3     SD4     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=4
-XSE1    SD4     READ    SAEN    VDD VSS gamet_row_decoder_nand2 wn=1 wp=1
-* 60 fF of sense amplifiers
+XSC2    SD1     SD2     VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84 nlen=11
+XSE1    SD2     READ    SAEN    VDD VSS gamet_row_decoder_nand2
+* 85 fF of sense amplifiers and wire
 XSE2    SAEN    SAE     VDD VSS gamet_row_decoder_inv wn=1.5 wp=3
 
 * write enable, falls late so WBL returns only after WWL is off
