@@ -43,9 +43,7 @@ SPRESET vpre out hold 0 swhold
 .options noinit method=gear
 .control
 set num_threads=1
-set maxstep = 5p
 let run_end = 6e-9
-set window = $&run_end
 
 let vdd_level = supply
 let half = vdd_level / 2
@@ -76,7 +74,7 @@ while data >= 0
     alter vlevel dc = $bit_text
     alter vref dc = $ref_text
     alter vpreset dc = $preset_text
-    tran 5p $window 0 $maxstep
+    tran 5p 6n 0 5p
 
     * sense instant, bit line before the sense, OUT at the start and end
     meas tran sae_at when v(sae)=$&half rise=1
