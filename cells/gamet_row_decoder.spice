@@ -126,7 +126,7 @@ XLRE     RE    OPEN OPEN_B REQ   REB   VDD VSS gamet_row_decoder_latch
 XLSTBY   STBY  OPEN OPEN_B STQ   STQB  VDD VSS gamet_row_decoder_latch
 
 * clock buffer
-XCK1    CLK     CKB     VDD VSS gamet_row_decoder_inv
+XCK1    CLK     CKB     VDD VSS gamet_row_decoder_inv wn=0.84 wp=1.68
 XCK2    CKB     CK      VDD VSS gamet_row_decoder_inv
 
 * latch enable
@@ -141,8 +141,8 @@ XRDE    ENB     REB     WEQ     READ    VDD VSS gamet_row_decoder_nor3 wn=0.6 wp
 XWRE    ENB     WEB     WRITE   VDD VSS gamet_row_decoder_nor2 wn=0.6 wp=2.52
 
 * precharge clock, rises with CK and falls after the replica word line
-XPR1    CKB     SD1     PCK     VDD VSS gamet_row_decoder_nand2 wn=0.42 wp=0.42
-XPR2    PCK     AWAKE   PBN     VDD VSS gamet_row_decoder_nand2 wn=0.84 wp=1.68
+XPR1    CKB     SD1     PCK     VDD VSS gamet_row_decoder_nand2 wn=0.42 wp=0.84
+XPR2    PCK     AWAKE   PBN     VDD VSS gamet_row_decoder_nand2 wn=1.26 wp=1.68
 * 40 fF of precharge gates
 XPRD    PBN     PRE_B   VDD VSS gamet_row_decoder_inv wn=2 wp=5
 
