@@ -201,6 +201,149 @@ offset bench (CI run of commit ba85ca0). The
 first planted fault (input pair at minimum length) still takes the sigma
 to 10.6 mV at ff.
 
+3.5 Sizing, range and offset of the preamplifier
+------------------------------------------------
+
+The preamplifier of note 3.4 is sized as follows. A pfet pair (pfet_01v8,
+2/0.5 um) with a 1/0.15 um tail switch on SAEB charges DP from INP and DQ
+from INN, both held at 0 V while SAE is low. Two nfets of 2/0.15 um with
+their gates on DP and DQ pull down YI and XI, so the lower input wins the
+same latch side as it does through the nfet pair. For a stored 1 at code 0
+and ss the nfet pair has at most 0.4 V of gate drive, while the pfet pair
+sees 1.62 V on the INP side against 1.22 V on the REF side. The nfet pair
+with its formed-channel reset, the switches, the latch, the output stage and
+the ports are unchanged, and the amplifier has 34 devices.
+
+A low-threshold nfet pair (nfet_01v8_lvt, 8/0.45 um) was ruled out, because
+at ss and 0 C it conducts 0.1 uA at the 0.405 V of code 0. A pfet pair of
+0.15 um length drew about 20 uA near mid rail at fs and raised the offset
+sigma there to 5.15 mV, so the pair is 0.5 um long and stays weak near mid
+rail, where the nfet pair sets the offset.
+
+The range bench feeds the amplifier as the offset bench does, presets OUT to
+the wrong level and sweeps the 16 codes for both data, a stored 0 at 1 LSB
+below VDD and a stored 1 at 0.5 LSB above 0 V. Its figures are below, with
+those of the first-cut amplifier on the same bench (a run counts as
+undecided when OUT has not crossed VDD/2 5.3 ns after SAE).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 16 16 10 32
+
+   * - Corner
+     - Slowest, all codes (ns)
+     - Slowest, codes 4 to 12 (ns)
+     - Stored-0 kick (LSB)
+     - Wrong
+     - First cut
+   * - tt
+     - 0.550
+     - 0.525
+     - 0.24
+     - 0
+     - codes 0 to 3 undecided, code 4 2.17 ns
+   * - ss
+     - 0.814
+     - 0.797
+     - 0.17
+     - 0
+     - codes 0 to 5 undecided, code 6 2.74 ns
+   * - ff
+     - 0.409
+     - 0.374
+     - 0.28
+     - 0
+     - code 0 undecided, code 1 4.85 ns
+   * - sf
+     - 0.718
+     - 0.687
+     - 0.22
+     - 0
+     - codes 0 to 3 undecided, code 4 2.84 ns
+   * - fs
+     - 0.675
+     - 0.660
+     - 0.21
+     - 0
+     - codes 0 to 5 undecided, code 6 2.61 ns
+
+At every corner the slowest decision is a stored 1 at code 0. One run of the
+bench takes about 6.5 CPU-seconds. With the maximum step halved from 5 to
+2.5 ps at tt the slowest decision moved from 0.54971 to 0.54979 ns, the
+slowest at codes 4 to 12 from 0.52501 to 0.52513 ns and the kick from 0.2387
+to 0.2383 LSB, with no wrong decision in either run (12.1 CPU-seconds).
+
+The offset bench gave the sigma below over its 30 fixed-seed samples, for
+the first cut and for the amplifier with its preamplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - First cut (mV)
+     - With preamplifier (mV)
+   * - tt
+     - 4.56
+     - 3.96
+   * - ss
+     - 3.75
+     - 3.51
+   * - ff
+     - 6.45
+     - 5.50
+   * - sf
+     - 4.52
+     - 3.86
+   * - fs
+     - 3.80
+     - 3.65
+
+The ff figure stays above the 5 mV target. The planted fault of note 1.5 now
+gives 7.85, 8.07 and 10.6 mV at tt, ss and ff, so it still misses the row at
+ss and ff but no longer at tt.
+
+3.6 Smaller sense devices raised the offset
+-------------------------------------------
+
+The amplifier takes 0.33 pJ a read cycle as a schematic (stored 0 at code 8,
+OUT unchanged, tt) and 0.64 pJ with the drawn column's wiring on SAEB (31
+fF), A (30 fF), B (31 fF), SAED (17 fF) and its smaller nets added as
+capacitors, against 0.15 pJ each in the energy budget. The smaller versions
+below were tried with 30 samples of the offset bench, and none is kept. The
+first four were made from the amplifier with a 4 um preamplifier tail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 26
+
+   * - Change
+     - Energy (fJ)
+     - Sigma at tt (mV)
+     - Sigma at ff (mV)
+   * - switches 1/0.15 um, SAED buffer at a third
+     - 252
+     - 8.67
+     - 3 of 30 dies past -100 mV
+   * - as above, latch PMOS 3 um, output stage halved
+     - 223
+     - 11.5
+     - 3 of 30 dies past -100 mV
+   * - as above, latch NMOS 3/0.4 um
+     - 177
+     - 20.5
+     - 4 of 30 dies past -100 mV
+   * - SAED buffer and output stage halved
+     - 302
+     - 4.07
+     - 7.18
+   * - preamplifier tail 1 um (kept)
+     - 330
+     - 3.96
+     - 5.50
+
+The switches, the SAED buffer and the latch therefore keep their sizes.
+
 4. Row decoder
 ==============
 
@@ -347,6 +490,180 @@ static gates, which stay powered in standby. Longer channels on the PMOS
 devices that are off in standby (the output stage of each write driver,
 whose WBL is held at 0 V, and the register keepers) cost nothing in the
 read path, and are the next fix. They were not made in this cut.
+
+5.4 Read energy after the DIN clock gate and the decoder latches
+----------------------------------------------------------------
+
+The 16 DIN registers now load only in write cycles. One gamet_clock_gate
+drives their clock. It holds the WE pin in a latch that is open while CLK is
+low and passes CLK through a NAND gate with the latched enable, so it needs
+no registered WE (review finding R18).
+
+The nine input registers of the row decoder are now latches that are open
+while CLK is low and ENB is high and close at the rising edge. They share
+one pair of enable lines and hold with a 2 um long keeper that is not
+clocked. The address is therefore decoded during the precharge phase, the
+delayed clock is gone, and ENB is CK and AWAKE. Because the latches open
+only once ENB is high, READ and WRITE fall before a new address reaches the
+predecode. The precharge clock now waits for the replica word line to fall
+(SD1 high) instead of the delayed clock, so the precharge starts after RWL
+has fallen rather than 0.16 to 0.26 ns before it, and no precharge current
+flows through the stored-1 cells. The SAE chain has two long-channel
+inverters (4 and 11 um NMOS) in place of four of 4 um, the gate of the
+second being the load that sets the delay, and the gates that READ drives
+are smaller.
+
+The energy bench gave the shares below for the read cycle at tt, before and
+after these changes, with the schematic column and with the drawn column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Supply pin
+     - Schematic, before (pJ)
+     - Schematic, after (pJ)
+     - Drawn, before (pJ)
+     - Drawn, after (pJ)
+   * - VDD_DEC (row decoder)
+     - 1.284
+     - 0.934
+     - 1.546
+     - 1.191
+   * - VDD_VPP
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - VDD_WRITE (clock gate, write drivers)
+     - 0.340
+     - 0.018
+     - 0.340
+     - 0.018
+   * - VDD_REF (reference)
+     - 2.083
+     - 2.083
+     - 2.083
+     - 2.083
+   * - VDD (columns)
+     - 2.196
+     - 1.929
+     - 3.400
+     - 3.188
+   * - read_pj
+     - 5.903
+     - 4.964
+     - 7.368
+     - 6.480
+
+These figures were taken before the clock buffer and the precharge clock
+gates were widened (note 5.5), which adds 0.004 pJ at tt in the decoder
+testbench. The decoder's own share fell by 0.35 pJ, and the later precharge
+saved 0.21 to 0.27 pJ on the columns. With the drawn column the read cycle
+takes 6.48 pJ, so the read_energy row is missed (second attempt). The drawn
+column adds 1.52 pJ to the schematic macro, 1.26 pJ of it on the columns'
+supply and 0.26 pJ on the decoder's, mostly through the sense amplifier's
+wiring (note 3.5) and 13.9 fF of SAE wiring in each column. The energy bench
+takes 103 CPU-seconds at tt with the drawn column. With the maximum step
+halved from 0.5 to 0.25 ns it took 118 CPU-seconds and moved read_pj from
+6.4801 to 6.4787 pJ, the decoder's share from 1.191 to 1.201 pJ, the
+columns' from 3.188 to 3.176 pJ and the write pin's from 0.01793 to 0.01798
+pJ. The VPP pin's share of about 0.4 fJ moved by 6%.
+
+5.5 Decoder timing after the latches
+------------------------------------
+
+The decoder's timing was compared before and after the changes of note 5.4
+in a testbench of the decoder alone, with capacitors for its loads (RWL 68
+fF, WWL 88 fF, PRE_B 52 fF, SAE 85 fF) and VPP from a 2.05 V source. The
+figures below are from that testbench, not from the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - RWL 50% to SAE 50%, before (ns)
+     - 3.634
+     - 5.151
+     - 2.841
+     - 4.792
+     - 4.170
+   * - RWL 50% to SAE 50%, after (ns)
+     - 3.654
+     - 5.251
+     - 2.805
+     - 4.813
+     - 4.248
+   * - CLK 50% to RWL 50%, before (ns)
+     - 0.850
+     - 1.258
+     - 0.655
+     - 1.069
+     - 1.042
+   * - CLK 50% to RWL 50%, after (ns)
+     - 0.610
+     - 0.924
+     - 0.460
+     - 0.763
+     - 0.740
+   * - PRE_B at 90% ahead of RWL at 0.3 V, before (ps)
+     - 425
+     - 672
+     - 320
+     - 551
+     - 560
+   * - PRE_B at 90% ahead of RWL at 0.3 V, after (ps)
+     - 224
+     - 373
+     - 156
+     - 282
+     - 298
+   * - PRE_B fall after RWL fall, before (ns)
+     - -0.192
+     - -0.245
+     - -0.165
+     - -0.211
+     - -0.203
+   * - PRE_B fall after RWL fall, after (ns)
+     - 0.307
+     - 0.538
+     - 0.227
+     - 0.338
+     - 0.446
+
+The chain delay stays within 2% of the first cut at every corner. The word
+lines rise 0.19 to 0.33 ns sooner because the delayed clock is gone, so the
+precharge is off earlier than RWL reaches 0.3 V by a smaller margin than
+before. A wider clock buffer and wider precharge clock gates brought that
+margin at ff from 107 to 156 ps. A write's WWL reached 50% of VPP 1.60 ns
+after CLK at ss before that widening, against 1.89 ns for the first cut in
+the same testbench (note 4.5 gives 2.6 ns in the macro). The read bench at
+ss, on one die without mismatch and before the widening, finished its trim
+with no misread and gave a margin of 742.7 mV, an access of 7.755 ns and a
+balance of 0.647 LSB (676 CPU-seconds).
+
+5.6 Hold at the clock gate and the decoder latches
+--------------------------------------------------
+
+The pins change 0.5 ns after the rising edge, through 100 ohm with 200 ps
+edges. In a testbench of the clock gate with the 16 write drivers, a read, a
+write, a read and a write with new DIN at every edge, DIN launched 0.1 ns
+after the edge was still stored right at every corner, and DIN launched at
+the edge was stored wrong at all corners but ff. The gated clock follows CLK
+by 104 ps at ff, 131 ps at tt, 156 ps at fs, 157 ps at sf and 180 ps at ss.
+In the decoder testbench of note 5.5, before the widening, with writes and
+reads alternating over rows 0, 5, 10 and 15, pins launched 0.1 ns after the
+edge selected the right rows with no other word line above 1 mV at ss and
+ff, while pins launched at the edge selected no row at ss. The march, which
+writes in cycles 7 and 87 right after cycles without WE, reads all 84 words
+at tt and ss with these changes (0 errors, 1128 and 1134 CPU-seconds on a
+loaded machine).
 
 6. Drawn column
 ===============
