@@ -307,8 +307,8 @@ ss and ff but no longer at tt.
 -------------------------------------------
 
 The amplifier takes 0.33 pJ a read cycle as a schematic (stored 0 at code 8,
-OUT unchanged, tt) and 0.64 pJ with the drawn column's wiring on SAEB (31
-fF), A (30 fF), B (31 fF), SAED (17 fF) and its smaller nets added as
+OUT unchanged, tt) and 0.64 pJ with the drawn column's wiring on SAEB
+(31 fF), A (30 fF), B (31 fF), SAED (17 fF) and its smaller nets added as
 capacitors, against 0.15 pJ each in the energy budget. The smaller versions
 below were tried with 30 samples of the offset bench, and none is kept. The
 first four were made from the amplifier with a 4 um preamplifier tail.
@@ -527,9 +527,9 @@ after these changes, with the schematic column and with the drawn column.
      - Drawn, after (pJ)
    * - VDD_DEC (row decoder)
      - 1.284
-     - 0.934
+     - 0.953
      - 1.546
-     - 1.191
+     - 1.200
    * - VDD_VPP
      - 0.000
      - 0.000
@@ -537,9 +537,9 @@ after these changes, with the schematic column and with the drawn column.
      - 0.000
    * - VDD_WRITE (clock gate, write drivers)
      - 0.340
-     - 0.018
+     - 0.017
      - 0.340
-     - 0.018
+     - 0.017
    * - VDD_REF (reference)
      - 2.083
      - 2.083
@@ -547,35 +547,34 @@ after these changes, with the schematic column and with the drawn column.
      - 2.083
    * - VDD (columns)
      - 2.196
-     - 1.929
+     - 1.958
      - 3.400
-     - 3.188
+     - 3.143
    * - read_pj
      - 5.903
-     - 4.964
+     - 5.011
      - 7.368
-     - 6.480
+     - 6.443
 
-These figures were taken before the clock buffer and the precharge clock
-gates were widened (note 5.5), which adds 0.004 pJ at tt in the decoder
-testbench. The decoder's own share fell by 0.35 pJ, and the later precharge
-saved 0.21 to 0.27 pJ on the columns. With the drawn column the read cycle
-takes 6.48 pJ, so the read_energy row is missed (second attempt). The drawn
-column adds 1.52 pJ to the schematic macro, 1.26 pJ of it on the columns'
-supply and 0.26 pJ on the decoder's, mostly through the sense amplifier's
-wiring (note 3.5) and 13.9 fF of SAE wiring in each column. The energy bench
-takes 103 CPU-seconds at tt with the drawn column. With the maximum step
-halved from 0.5 to 0.25 ns it took 118 CPU-seconds and moved read_pj from
-6.4801 to 6.4787 pJ, the decoder's share from 1.191 to 1.201 pJ, the
-columns' from 3.188 to 3.176 pJ and the write pin's from 0.01793 to 0.01798
-pJ. The VPP pin's share of about 0.4 fJ moved by 6%.
+The decoder's own share fell by 0.33 to 0.35 pJ, and the later precharge
+saved 0.24 to 0.26 pJ on the columns, 0.57 to 0.60 pJ in all. With the drawn
+column the read cycle takes 6.44 pJ, so the read_energy row is missed
+(second attempt). The drawn column adds 1.43 pJ to the schematic macro,
+1.19 pJ of it on the columns' supply and 0.25 pJ on the decoder's, mostly
+through the sense amplifier's wiring (note 3.6) and 13.9 fF of SAE wiring in
+each column. The energy bench takes 101 CPU-seconds at tt with the drawn column.
+With the maximum step halved from 0.5 to 0.25 ns it took 116 CPU-seconds and
+moved read_pj from 6.4435 to 6.4744 pJ (0.48%), the decoder's share from
+1.1999 to 1.2128 pJ (1.1%), the columns' from 3.1430 to 3.1611 pJ (0.57%)
+and the write pin's from 0.016948 to 0.016963 pJ. The VPP pin's share of
+about 0.44 fJ moved by 2.2%.
 
 5.5 Decoder timing after the latches
 ------------------------------------
 
 The decoder's timing was compared before and after the changes of note 5.4
-in a testbench of the decoder alone, with capacitors for its loads (RWL 68
-fF, WWL 88 fF, PRE_B 52 fF, SAE 85 fF) and VPP from a 2.05 V source. The
+in a testbench of the decoder alone, with capacitors for its loads (RWL
+68 fF, WWL 88 fF, PRE_B 52 fF, SAE 85 fF) and VPP from a 2.05 V source. The
 figures below are from that testbench, not from the macro.
 
 .. list-table::
@@ -641,12 +640,12 @@ The chain delay stays within 2% of the first cut at every corner. The word
 lines rise 0.19 to 0.33 ns sooner because the delayed clock is gone, so the
 precharge is off earlier than RWL reaches 0.3 V by a smaller margin than
 before. A wider clock buffer and wider precharge clock gates brought that
-margin at ff from 107 to 156 ps. A write's WWL reached 50% of VPP 1.60 ns
-after CLK at ss before that widening, against 1.89 ns for the first cut in
-the same testbench (note 4.5 gives 2.6 ns in the macro). The read bench at
-ss, on one die without mismatch and before the widening, finished its trim
-with no misread and gave a margin of 742.7 mV, an access of 7.755 ns and a
-balance of 0.647 LSB (676 CPU-seconds).
+margin at ff from 107 to 156 ps. A write's WWL reaches 50% of VPP 1.55 ns
+after CLK at ss, against 1.89 ns for the first cut in the same testbench
+(note 4.5 gives 2.6 ns in the macro). The read bench at ss, on one die
+without mismatch and before the widening, finished its trim with no misread
+and gave a margin of 742.7 mV, an access of 7.755 ns and a balance of
+0.647 LSB (676 CPU-seconds).
 
 5.6 Hold at the clock gate and the decoder latches
 --------------------------------------------------
@@ -657,13 +656,13 @@ write, a read and a write with new DIN at every edge, DIN launched 0.1 ns
 after the edge was still stored right at every corner, and DIN launched at
 the edge was stored wrong at all corners but ff. The gated clock follows CLK
 by 104 ps at ff, 131 ps at tt, 156 ps at fs, 157 ps at sf and 180 ps at ss.
-In the decoder testbench of note 5.5, before the widening, with writes and
-reads alternating over rows 0, 5, 10 and 15, pins launched 0.1 ns after the
-edge selected the right rows with no other word line above 1 mV at ss and
-ff, while pins launched at the edge selected no row at ss. The march, which
-writes in cycles 7 and 87 right after cycles without WE, reads all 84 words
-at tt and ss with these changes (0 errors, 1128 and 1134 CPU-seconds on a
-loaded machine).
+In the decoder testbench of note 5.5, with writes and reads alternating over
+rows 0, 5, 10 and 15, pins launched 0.1 ns after the edge and pins launched
+at the edge both selected the right rows with no other word line above 1 mV
+at ss and ff. Before the clock buffer was widened, pins launched at the edge
+selected no row at ss. The march, which writes in cycles 7 and 87 right
+after cycles without WE, reads all 84 words at tt and ss with these changes
+(0 errors, 1128 and 1134 CPU-seconds on a loaded machine).
 
 6. Drawn column
 ===============
