@@ -48,7 +48,7 @@ CMUX  MUXOUT 0 4f
 * at mid tap (string and tap tree) into the MIM capacitor and the tree's own
 * junctions.
 BREF ref_tap 0 V = v(VDD) / 2
-RREF ref_tap REF 20k
+RREF ref_tap REF 36k
 CREF REF 0 0.29p
 
 * ---------------------------------------------------------------------------

@@ -1,4 +1,4 @@
-GAMET march: checkerboard and address test from a supply ramp
+GAMET march: checkerboard from a supply ramp
 * ---------------------------------------------------------------------------
 * march.sp  whole-macro march from a VDD ramp and standby exit
 * ---------------------------------------------------------------------------
@@ -18,11 +18,11 @@ RSUPPLY vdd_source VDD 1
 .save v(xm.rwl0) v(xm.rwl1) v(xm.rwl2) v(xm.rwl3) v(xm.rwl4) v(xm.rwl5) v(xm.rwl6) v(xm.rwl7) v(xm.rwl8) v(xm.rwl9) v(xm.rwl10) v(xm.rwl11) v(xm.rwl12) v(xm.rwl13) v(xm.rwl14) v(xm.rwl15)
 .save v(xm.xg0.xbl1.xc0.sn) v(xm.xg0.xbl1.xc1.sn) v(xm.xg0.xbl1.xc2.sn) v(xm.xg0.xbl1.xc3.sn) v(xm.xg0.xbl1.xc4.sn) v(xm.xg0.xbl1.xc5.sn) v(xm.xg0.xbl1.xc6.sn) v(xm.xg0.xbl1.xc7.sn) v(xm.xg0.xbl1.xc8.sn) v(xm.xg0.xbl1.xc9.sn) v(xm.xg0.xbl1.xc10.sn) v(xm.xg0.xbl1.xc11.sn) v(xm.xg0.xbl1.xc12.sn) v(xm.xg0.xbl1.xc13.sn) v(xm.xg0.xbl1.xc14.sn) v(xm.xg0.xbl1.xc15.sn)
 .save v(xm.xg0.xouter.xbl2.xc0.sn) v(xm.xg0.xouter.xbl2.xc1.sn) v(xm.xg0.xouter.xbl2.xc2.sn) v(xm.xg0.xouter.xbl2.xc3.sn) v(xm.xg0.xouter.xbl2.xc4.sn) v(xm.xg0.xouter.xbl2.xc5.sn) v(xm.xg0.xouter.xbl2.xc6.sn) v(xm.xg0.xouter.xbl2.xc7.sn) v(xm.xg0.xouter.xbl2.xc8.sn) v(xm.xg0.xouter.xbl2.xc9.sn) v(xm.xg0.xouter.xbl2.xc10.sn) v(xm.xg0.xouter.xbl2.xc11.sn) v(xm.xg0.xouter.xbl2.xc12.sn) v(xm.xg0.xouter.xbl2.xc13.sn) v(xm.xg0.xouter.xbl2.xc14.sn) v(xm.xg0.xouter.xbl2.xc15.sn)
-.options klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10
+.options klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 bypass=1
 
 .control
 set num_threads=1
-tran 0.1n 4.98u 0 0.5n
+tran 0.1n 3.54u 0 0.5n
 if length(time) < 10
   echo "march: transient failed"
   quit 1

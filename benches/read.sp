@@ -105,11 +105,11 @@ SFORCE3 force3 xm.rbl12 hold 0 force_switch
 .save v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) v(xm.sae) v(xm.rwl0) v(xm.rwl1) v(xm.ref) v(vdd_source)
 .save v(xm.xg0.muxout) v(xm.xg1.muxout) v(xm.xg2.muxout) v(xm.xg3.muxout) v(xm.pre_b)
 .save v(s_done) v(s_fail) v(s_miss)
-.options klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10
+.options klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 bypass=1
 
 .control
 set num_threads=1
-tran 0.1n 3040n 0 0.5n
+tran 0.1n 2720n 0 0.5n
 
 let vdd_level = v(vdd_source)[0]
 let half = vdd_level / 2
@@ -121,13 +121,13 @@ let ok = 1
 * ---------------------------------------------------------------------------
 * The macro registers the read of cycle k at the rising edge at
 * 20 ns + k * 40 ns. The last offset step is read in cycle 16, the trimmed
-* words (0, 0) and (0, 1) in cycles 53 and 54, and the ripple reads take
-* cycles 58 to 73, word (0, 0) in the even ones and word (1, 0) in the odd.
+* words (0, 0) and (0, 1) in cycles 45 and 46, and the ripple reads take
+* cycles 50 to 65, word (0, 0) in the even ones and word (1, 0) in the odd.
 let offset_cycle = 16
-let zero_cycle = 53
-let one_cycle = 54
-let ripple_first = 58
-let ripple_last = 73
+let zero_cycle = 45
+let one_cycle = 46
+let ripple_first = 50
+let ripple_last = 65
 
 * ---------------------------------------------------------------------------
 * sequence landed: trim done, no trim fail, ripple reads all correct
@@ -162,7 +162,7 @@ end
 * The first SAE rise after the cycle's edge; a cycle with none within 15 ns
 * voids the figures.
 let sense_of = vector(80)
-foreach cycle 16 53 54 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73
+foreach cycle 16 45 46 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65
   let edge = 20n + $cycle * 40n - 1n
   let sense_at = -1
   meas tran sense_at when v(xm.sae)=$&half rise=1 td=$&edge

@@ -28,7 +28,7 @@ XMUX vdd 0 rbl inp vdd 0 gamet_mux_switch
 
 * reference tap: the string's Thevenin resistance and the MIM capacitor
 VREF vref 0 {vdd/2}
-RREF vref ref 16k
+RREF vref ref 31k
 CREF ref 0 0.17p
 
 * device under test and its load

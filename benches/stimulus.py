@@ -98,7 +98,7 @@ def wake(count_standby=5, count_idle=2):
 
 
 def march():
-    """Checkerboard in 16 row writes and 64 word reads, then an address test."""
+    """Checkerboard in 16 row writes and 64 word reads."""
     cycles = wake()
     rows = {}
     for row in range(16):
@@ -109,9 +109,18 @@ def march():
             cycles.append(Cycle(re=1, row=row, column=column,
                                 expect=word_of_row(rows[row], column),
                                 label="read checkerboard"))
+    cycles.append(Cycle(label="idle"))
+    return cycles
 
-    # Words that differ from row to row and column to column catch a merged
-    # row, a merged column and swapped DOUT bits, which a checkerboard hides.
+
+def address():
+    """Words that differ from row to row and column to column.
+
+    They catch a merged row, a merged column and swapped DOUT bits, which a
+    checkerboard hides.
+    """
+    cycles = wake(count_standby=1)
+    rows = {}
     for row in range(16):
         rows[row] = address_row(row)
         cycles.append(Cycle(we=1, row=row, din=rows[row], label="write address"))
@@ -175,7 +184,7 @@ def standby():
 # The read bench is paced by its sequencer in d_cosim. Macro cycle k of that
 # run starts at edge_time(k); these are the cycles of its ripple reads. The
 # column bench reads under ripple from its cycle 4 on.
-RIPPLE_FIRST_CYCLE = 58
+RIPPLE_FIRST_CYCLE = 50
 COLUMN_FIRST_CYCLE = 4
 RIPPLE_READS = 16
 RIPPLE_PEAK = 0.05
@@ -221,7 +230,7 @@ def ripple_include(first_cycle=RIPPLE_FIRST_CYCLE, bench="read"):
             f"VRIPPLE vdd_source vdd_rippled PWL({text})\n")
 
 
-SEQUENCES = {"march": march, "energy": energy, "retention": retention, "standby": standby}
+SEQUENCES = {"march": march, "address": address, "energy": energy, "retention": retention, "standby": standby}
 
 
 # ---------------------------------------------------------------- SPICE

@@ -45,45 +45,47 @@ XIP3B   TRIM_T3 TRIM_B3 VDD VDD     sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 a
 * Resistor string
 * ---------------------------------------------------------------------------
 
-* End switches near 90 ohm each, under 5 % of a unit, so the ratio holds.
+* End switches near 90 ohm each, under 3 % of a unit, so the ratio holds.
 * In standby only the top one opens and the string discharges to VSS
 * through the bottom one, which leaves REF at 0 V with no string current.
 XTOP    TAP32 SLEEP VDD VDD         sky130_fd_pr__pfet_01v8 w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XBOT    TAP0 VDD VSS VSS            sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* 32 equal units of about 1.95 kohm, taps 8 to 23 feed the tree
-XR0 TAP1 TAP0 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR1 TAP2 TAP1 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR2 TAP3 TAP2 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR3 TAP4 TAP3 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR4 TAP5 TAP4 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR5 TAP6 TAP5 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR6 TAP7 TAP6 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR7 TAP8 TAP7 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR8 TAP9 TAP8 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR9 TAP10 TAP9 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR10 TAP11 TAP10 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR11 TAP12 TAP11 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR12 TAP13 TAP12 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR13 TAP14 TAP13 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR14 TAP15 TAP14 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR15 TAP16 TAP15 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR16 TAP17 TAP16 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR17 TAP18 TAP17 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR18 TAP19 TAP18 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR19 TAP20 TAP19 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR20 TAP21 TAP20 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR21 TAP22 TAP21 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR22 TAP23 TAP22 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR23 TAP24 TAP23 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR24 TAP25 TAP24 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR25 TAP26 TAP25 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR26 TAP27 TAP26 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR27 TAP28 TAP27 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR28 TAP29 TAP28 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR29 TAP30 TAP29 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR30 TAP31 TAP30 VSS sky130_fd_pr__res_high_po w=0.69 l=3
-XR31 TAP32 TAP31 VSS sky130_fd_pr__res_high_po w=0.69 l=3
+* 32 equal units of about 3.9 kohm, taps 8 to 23 feed the tree. The
+* string draws 14 uA at 1.8 V, which is a third of the read cycle's energy
+* at half this value.
+XR0 TAP1 TAP0 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR1 TAP2 TAP1 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR2 TAP3 TAP2 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR3 TAP4 TAP3 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR4 TAP5 TAP4 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR5 TAP6 TAP5 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR6 TAP7 TAP6 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR7 TAP8 TAP7 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR8 TAP9 TAP8 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR9 TAP10 TAP9 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR10 TAP11 TAP10 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR11 TAP12 TAP11 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR12 TAP13 TAP12 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR13 TAP14 TAP13 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR14 TAP15 TAP14 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR15 TAP16 TAP15 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR16 TAP17 TAP16 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR17 TAP18 TAP17 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR18 TAP19 TAP18 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR19 TAP20 TAP19 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR20 TAP21 TAP20 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR21 TAP22 TAP21 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR22 TAP23 TAP22 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR23 TAP24 TAP23 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR24 TAP25 TAP24 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR25 TAP26 TAP25 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR26 TAP27 TAP26 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR27 TAP28 TAP27 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR28 TAP29 TAP28 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR29 TAP30 TAP29 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR30 TAP31 TAP30 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
+XR31 TAP32 TAP31 VSS sky130_fd_pr__res_high_po w=0.69 l=7.1
 
 * ---------------------------------------------------------------------------
 * Tap tree

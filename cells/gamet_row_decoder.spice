@@ -81,12 +81,15 @@ XPB    OUT    OUTB   VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.4
 
 * read word line
 XRN LOW HIGHR RSB VDD VSS gamet_row_decoder_nand2 wn=1 wp=1
-* 60 fF of RWL to 50% well inside the access budget
-XRD RSB RWL VDD VSS gamet_row_decoder_inv wn=1.5 wp=4
+* 60 fF of RWL to 50% well inside the access budget. The PMOS pull-ups
+* that are off in standby are 0.18 um long, because at 0.15 um they leak
+* 32 nA/um at ff and 70 C and at 0.18 um under 1 nA/um. They are 30% wider
+* to keep their drive at ss.
+XRD RSB RWL VDD VSS gamet_row_decoder_inv wn=1.5 wp=5.2 plen=0.18
 
 * write select, VDD level
 XWN LOW HIGHW WSB VDD VSS gamet_row_decoder_nand2 wn=1 wp=1
-XWI WSB WS VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+XWI WSB WS VDD VSS gamet_row_decoder_inv wn=0.42 wp=1.1 plen=0.18
 
 * write word line on VPP
 XLS WS WSB WG WGB VPP VSS gamet_row_decoder_shift
@@ -151,29 +154,29 @@ XLN0    A1B     A0B     LOWN0   VDD VSS gamet_row_decoder_nand2
 XLN1    A1B     A0Q     LOWN1   VDD VSS gamet_row_decoder_nand2
 XLN2    A1Q     A0B     LOWN2   VDD VSS gamet_row_decoder_nand2
 XLN3    A1Q     A0Q     LOWN3   VDD VSS gamet_row_decoder_nand2
-* eight row gates each
-XLI0    LOWN0   LOW0    VDD VSS gamet_row_decoder_inv wn=1 wp=2
-XLI1    LOWN1   LOW1    VDD VSS gamet_row_decoder_inv wn=1 wp=2
-XLI2    LOWN2   LOW2    VDD VSS gamet_row_decoder_inv wn=1 wp=2
-XLI3    LOWN3   LOW3    VDD VSS gamet_row_decoder_inv wn=1 wp=2
+* eight row gates each, pull-ups long for standby as in the rows
+XLI0    LOWN0   LOW0    VDD VSS gamet_row_decoder_inv wn=1 wp=2.6 plen=0.18
+XLI1    LOWN1   LOW1    VDD VSS gamet_row_decoder_inv wn=1 wp=2.6 plen=0.18
+XLI2    LOWN2   LOW2    VDD VSS gamet_row_decoder_inv wn=1 wp=2.6 plen=0.18
+XLI3    LOWN3   LOW3    VDD VSS gamet_row_decoder_inv wn=1 wp=2.6 plen=0.18
 
 * predecode A3 A2, qualified by the read and write enables
 XHRN0   A3B     A2B     READ    HRN0    VDD VSS gamet_row_decoder_nand3 wn=0.84 wp=0.42
 XHRN1   A3B     A2Q     READ    HRN1    VDD VSS gamet_row_decoder_nand3 wn=0.84 wp=0.42
 XHRN2   A3Q     A2B     READ    HRN2    VDD VSS gamet_row_decoder_nand3 wn=0.84 wp=0.42
 XHRN3   A3Q     A2Q     READ    HRN3    VDD VSS gamet_row_decoder_nand3 wn=0.84 wp=0.42
-XHRI0   HRN0    HIGHR0  VDD VSS gamet_row_decoder_inv wn=1 wp=2
-XHRI1   HRN1    HIGHR1  VDD VSS gamet_row_decoder_inv wn=1 wp=2
-XHRI2   HRN2    HIGHR2  VDD VSS gamet_row_decoder_inv wn=1 wp=2
-XHRI3   HRN3    HIGHR3  VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XHRI0   HRN0    HIGHR0  VDD VSS gamet_row_decoder_inv wn=1 wp=2.6 plen=0.18
+XHRI1   HRN1    HIGHR1  VDD VSS gamet_row_decoder_inv wn=1 wp=2.6 plen=0.18
+XHRI2   HRN2    HIGHR2  VDD VSS gamet_row_decoder_inv wn=1 wp=2.6 plen=0.18
+XHRI3   HRN3    HIGHR3  VDD VSS gamet_row_decoder_inv wn=1 wp=2.6 plen=0.18
 XHWN0   A3B     A2B     WRITE   HWN0    VDD VSS gamet_row_decoder_nand3
 XHWN1   A3B     A2Q     WRITE   HWN1    VDD VSS gamet_row_decoder_nand3
 XHWN2   A3Q     A2B     WRITE   HWN2    VDD VSS gamet_row_decoder_nand3
 XHWN3   A3Q     A2Q     WRITE   HWN3    VDD VSS gamet_row_decoder_nand3
-XHWI0   HWN0    HIGHW0  VDD VSS gamet_row_decoder_inv wn=1 wp=2
-XHWI1   HWN1    HIGHW1  VDD VSS gamet_row_decoder_inv wn=1 wp=2
-XHWI2   HWN2    HIGHW2  VDD VSS gamet_row_decoder_inv wn=1 wp=2
-XHWI3   HWN3    HIGHW3  VDD VSS gamet_row_decoder_inv wn=1 wp=2
+XHWI0   HWN0    HIGHW0  VDD VSS gamet_row_decoder_inv wn=1 wp=2.6 plen=0.18
+XHWI1   HWN1    HIGHW1  VDD VSS gamet_row_decoder_inv wn=1 wp=2.6 plen=0.18
+XHWI2   HWN2    HIGHW2  VDD VSS gamet_row_decoder_inv wn=1 wp=2.6 plen=0.18
+XHWI3   HWN3    HIGHW3  VDD VSS gamet_row_decoder_inv wn=1 wp=2.6 plen=0.18
 
 * rows
 XROW0   LOW0 HIGHR0 HIGHW0 RWL0  WWL0  VPP VDD VSS gamet_row_decoder_row

@@ -130,6 +130,68 @@ the die from 981 to 700 CPU-seconds, and moved the margin from 857.67 to
 and energy benches keep the default tolerances, because their figures are
 currents of a few nA to a few uA.
 
+1.10 CI cost, and a misread at a 1 ns step cap
+----------------------------------------------
+
+The whole CI run took 62 minutes (366 CPU-minutes) on 8 cores against 35,
+with 21 CPU-minutes for the march at each corner and 14 to 16 for each die
+of the read bench. Three changes bring it down.
+
+The trim controller now sets the next trial's code at the edge at which it
+judges the last one, instead of in a state of its own. A trial still has
+one idle cycle between the code change and the cycle of its read, so REF
+has the same 86 ns to settle, and the search takes 3 cycles a trial
+instead of 4. An Icarus comparison of the two controllers over every pair
+of passing ranges (h0 and l1 from 0 to 15), with a macro model that uses
+the code set one edge before the read, gave the same h0, l1, final code and
+fail flag in all 256 cases, in 28 cycles instead of 36. The read bench is
+then 67 cycles long instead of 76.
+
+The march keeps the checkerboard (88 cycles) at every corner, and the
+address test, whose words differ by row and column and catch a merged row,
+a merged column and swapped DOUT bits, becomes a bench of its own (40
+cycles) that runs at tt only. Decoding and DOUT order are wiring, which no
+corner moves, and the checkerboard at every corner still writes and reads
+every cell.
+
+The macro decks add ``bypass=1``, which skips the evaluation of a device
+whose terminal voltages have not moved. The runs below, with the mismatch
+left out, compare it on the read bench at tt before the trim change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Read bench at tt, one die
+     - CPU-seconds
+     - margin_mv
+     - access_ns
+     - balance_lsb
+   * - as before
+     - 563
+     - 815.41
+     - 5.101
+     - 0.664
+   * - ``bypass=1``
+     - 476
+     - 815.27
+     - 5.097
+     - 0.685
+   * - ``bypass=1``, step cap 1 ns
+     - 444
+     - 815.61
+     - 5.117
+     - 0.682
+
+A 1 ns step cap looked safe on the read bench, but the march at tt then
+misread 4 of its 64 words, a stored 0 read as 1111 after a change of column.
+At cycle 31, MUXOUT of group 0 sat at 1.80 V and REF at 0.92 V when SAE rose,
+and DOUT0 still rose to VDD. The same deck without ``bypass=1`` misread 3
+words, and with the 0.5 ns cap it read all 64 words with and without
+``bypass=1`` (501 and 605 CPU-seconds). The latch's regeneration is not
+resolved at a 1 ns cap even with gear, so every deck that senses keeps the
+0.5 ns cap, and ``bypass=1`` stays.
+
 2. Reference
 ============
 
@@ -663,6 +725,70 @@ at ss and ff. Before the clock buffer was widened, pins launched at the edge
 selected no row at ss. The march, which writes in cycles 7 and 87 right
 after cycles without WE, reads all 84 words at tt and ss with these changes
 (0 errors, 1128 and 1134 CPU-seconds on a loaded machine).
+
+5.7 Reference string at twice the resistance
+--------------------------------------------
+
+After the changes of note 5.4 the read cycle still took 6.44 pJ with the
+drawn column, and the string alone 2.08 pJ of it (29 uA for 40 ns). Each of
+the 32 units is now 0.69 by 7.1 um of res_high_po (3.9 kohm, 125 kohm for
+the string), which halves the string's share. Its Thevenin resistance at
+mid tap rises from 15.6 to 31 kohm. The time constant of REF is set by the
+string, the tap tree (about 17 kohm) and 0.3 pF, so by that estimate it
+grows by about 45%, to some 15 ns at ss. REF has 86 ns from a trim code
+change to the sense instant of that code's read, more than five such time
+constants. The column, offset and range benches feed REF through 36, 31 and
+31 kohm to match.
+
+The energy bench gave the shares below at tt with the drawn column, after
+note 5.4 and after this change (together with the longer pull-ups of note
+5.8, which add 0.03 pJ in the decoder).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Supply pin
+     - Note 5.4 (pJ)
+     - This note (pJ)
+   * - VDD_DEC (row decoder)
+     - 1.200
+     - 1.233
+   * - VDD_VPP
+     - 0.000
+     - 0.000
+   * - VDD_WRITE (clock gate, write drivers)
+     - 0.017
+     - 0.016
+   * - VDD_REF (reference)
+     - 2.083
+     - 1.045
+   * - VDD (columns)
+     - 3.143
+     - 3.154
+   * - read_pj
+     - 6.443
+     - 5.449
+
+The row is met at 5.45 pJ, against 6 pJ, on this third attempt. The goal of
+5 pJ is not reached. The drawn sense amplifier's wiring (note 3.6) is the
+next place to look.
+
+5.8 Standby leakage of the long pull-ups
+----------------------------------------
+
+The standby bench gave 6.06 uA at ff and 70 C after note 5.4 (decoder
+3.33 uA, write drivers 1.68 uA, VPP generator 0.12 uA, reference 0.01 uA,
+columns 0.91 uA). Most of it flowed through PMOS pull-ups whose outputs
+rest at 0 V in standby: the 16 RWL drivers (4 um each), the 16 write
+selects, the predecode inverters and the output stage of each write driver
+(2 um), all 0.15 um long. At ff, 70 C and 1.98 V a 0.15 um pfet_01v8 leaks
+32 nA/um and a 0.18 um one 0.67 nA/um, while its drive at ss, 1.62 V and
+0 C falls to 0.76 times. These pull-ups are now 0.18 um long and 30% wider,
+which keeps their drive at ss and adds 0.03 pJ to the read cycle. The
+standby bench then gave 3.01 uA (decoder 1.13 uA, write drivers 0.83 uA,
+VPP generator 0.12 uA, reference 0.01 uA, columns 0.91 uA), so the stretch
+row is met on the schematic.
 
 6. Drawn column
 ===============

@@ -19,8 +19,11 @@ module gamet_trim (
   output logic       fail
 );
 
+
   // Each trial sets the code, idles one cycle so that REF settles, issues the
-  // read, and judges DOUT two edges later, when the macro has latched it.
+  // read, and judges DOUT two edges later, when the macro has latched it. The
+  // judging edge sets the next code, so the cycle that issues the read is the
+  // idle one.
   typedef enum logic [2:0] {
     IDLE, SET, READ, WAIT, JUDGE, CHECK_ZERO, CHECK_ONE, FINISH
   } state_t;
@@ -30,7 +33,6 @@ module gamet_trim (
   logic [1:0] bit_index;
   logic [3:0] found;
   logic [3:0] trial;
-  logic       verify;
 
   // trial code of this step
   // Search A looks for the highest passing code of the 0 word. Search B runs
@@ -44,9 +46,17 @@ module gamet_trim (
   logic word_ok;
   assign word_ok = search_one ? (dout == 4'b1111) : (dout == 4'b0000);
 
+  // next trial code
+  logic [3:0] next_found;
+  logic [3:0] next_candidate;
+  assign next_found     = word_ok ? candidate : found;
+  assign next_candidate = next_found | (4'b0001 << (bit_index - 2'd1));
+
   // final code, ceil of the mean
+  logic [3:0] last_one;
   logic [4:0] code_sum;
-  assign code_sum = {1'b0, high_zero} + {1'b0, low_one} + 5'd1;
+  assign last_one = ~next_found;
+  assign code_sum = {1'b0, high_zero} + {1'b0, last_one} + 5'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -54,7 +64,6 @@ module gamet_trim (
       search_one <= 1'b0;
       bit_index  <= 2'd3;
       found      <= 4'd0;
-      verify     <= 1'b0;
       a          <= 4'd0;
       cs         <= 2'd0;
       re         <= 1'b0;
@@ -73,7 +82,6 @@ module gamet_trim (
             search_one <= 1'b0;
             bit_index  <= 2'd3;
             found      <= 4'd0;
-            verify     <= 1'b0;
             busy       <= 1'b1;
             done       <= 1'b0;
             fail       <= 1'b0;
@@ -99,36 +107,32 @@ module gamet_trim (
         end
 
         JUDGE: begin
-          if (word_ok)
-            found <= candidate;
+          found <= next_found;
 
           if (bit_index != 2'd0) begin
             bit_index <= bit_index - 2'd1;
-            state     <= SET;
+            trim      <= search_one ? ~next_candidate : next_candidate;
+            state     <= READ;
           end else if (!search_one) begin
-            high_zero  <= word_ok ? candidate : found;
+            high_zero  <= next_found;
             search_one <= 1'b1;
             bit_index  <= 2'd3;
             found      <= 4'd0;
-            state      <= SET;
+            trim       <= 4'b0111;
+            state      <= READ;
           end else begin
-            low_one <= word_ok ? ~candidate : ~found;
-            verify  <= 1'b1;
+            low_one <= last_one;
+            trim    <= code_sum[4:1];
             state   <= CHECK_ZERO;
           end
         end
 
-        // settle at the final code, then read word (0, 0) and word (0, 1)
+        // read word (0, 0) and word (0, 1) at the final code
         CHECK_ZERO: begin
-          if (verify) begin
-            trim   <= code_sum[4:1];
-            verify <= 1'b0;
-          end else begin
-            a     <= 4'd0;
-            cs    <= 2'd0;
-            re    <= 1'b1;
-            state <= CHECK_ONE;
-          end
+          a     <= 4'd0;
+          cs    <= 2'd0;
+          re    <= 1'b1;
+          state <= CHECK_ONE;
         end
 
         CHECK_ONE: begin

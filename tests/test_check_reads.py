@@ -45,7 +45,7 @@ def run(name, path):
 def test_clean_march_has_no_error(tmp_path):
     cycles = stimulus.march()
     reads, errors = run("march", record(cycles, {}, tmp_path / "dout.dat"))
-    assert reads == 84
+    assert reads == 64
     assert errors == []
 
 
@@ -57,8 +57,8 @@ def test_one_flipped_bit_is_one_error(tmp_path):
 
 
 def test_swapped_dout_bits_are_caught(tmp_path):
-    cycles = stimulus.march()
-    _, errors = run("march", record(cycles, {}, tmp_path / "dout.dat", swap=True))
+    cycles = stimulus.address()
+    _, errors = run("address", record(cycles, {}, tmp_path / "dout.dat", swap=True))
     assert len(errors) > 0
 
 

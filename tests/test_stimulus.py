@@ -30,15 +30,21 @@ def test_address_rows_give_distinct_words():
 def test_march_reads():
     cycles = stimulus.march()
     reads = [cycle for cycle in cycles if cycle.expect is not None]
-    assert len(reads) == 64 + 16 + 4
-    assert sum(cycle.we for cycle in cycles) == 32
-    checker = [cycle for cycle in reads if cycle.label == "read checkerboard"]
+    assert len(reads) == 64
+    assert sum(cycle.we for cycle in cycles) == 16
     assert all(cycle.expect == (0xF if (cycle.row + cycle.column) % 2 else 0)
-               for cycle in checker)
-    # rows 0 and 8 differ in the address test, so a merged A3 shows
-    address = {cycle.row: cycle.expect for cycle in reads
-               if cycle.label == "read address" and cycle.column == 0}
-    assert address[0] != address[8]
+               for cycle in reads)
+
+
+def test_address_reads():
+    cycles = stimulus.address()
+    reads = [cycle for cycle in cycles if cycle.expect is not None]
+    assert len(reads) == 16 + 4
+    assert sum(cycle.we for cycle in cycles) == 16
+    # rows 0 and 8 differ, so a merged A3 shows
+    column_zero = {cycle.row: cycle.expect for cycle in reads if cycle.column == 0}
+    assert column_zero[0] != column_zero[8]
+    assert len({cycle.expect for cycle in reads if cycle.row == 5}) == 4
 
 
 def test_pins_change_after_the_edge():
