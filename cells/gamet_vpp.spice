@@ -1,7 +1,11 @@
 * ---------------------------------------------------------------------------
-* gamet_vpp.spice  bootstrapped and limited write word-line supply
+* gamet_vpp.spice  regulated bootstrap supply of the write word lines
 * ---------------------------------------------------------------------------
-* gates
+
+* ---------------------------------------------------------------------------
+* gates and level shifter
+* ---------------------------------------------------------------------------
+
 .subckt gamet_vpp_inv A Y VDD VSS wn=0.42 wp=0.84 nlen=0.15 plen=0.15
 XN   Y   A   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={nlen} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XP   Y   A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={plen} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -18,46 +22,157 @@ XPB  Y   B   P1  VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.
 * pull-downs overpower the cross-coupled pair at VPP = 2.15 V
 XNA    OUTB   IN     VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XNB    OUT    INB    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* narrow, so the pull-downs win
 XPA    OUTB   OUT    VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPB    OUT    OUTB   VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends gamet_vpp_shift
 
+* ---------------------------------------------------------------------------
+* bandgap reference, REF near 1.20 V
+* ---------------------------------------------------------------------------
+
+.subckt gamet_vpp_bandgap AWAKE AWAKE_B REF NBIAS VDD VSS
+
+* mirror, 0.5 uA a branch at 27 C
+XPA    A      VG     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPB    B1     VG     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPR1   REF    VG     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPR2   REF    VG     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPN    NB     VG     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPNO   NBIAS  VG     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* PNP 1 : 8
+XQA    VSS    VSS    A      sky130_fd_pr__pnp_05v5_W0p68L0p68
+XR1    B1     B      VSS    sky130_fd_pr__res_high_po w=0.35 l=114
+XQB1   VSS    VSS    B      sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQB2   VSS    VSS    B      sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQB3   VSS    VSS    B      sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQB4   VSS    VSS    B      sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQB5   VSS    VSS    B      sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQB6   VSS    VSS    B      sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQB7   VSS    VSS    B      sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQB8   VSS    VSS    B      sky130_fd_pr__pnp_05v5_W0p68L0p68
+* Matches the eight B emitters, so A does not lead B while the core starts.
+XCA    A      VSS    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* output branch, 1 uA
+XR2A   REF    R2A    VSS    sky130_fd_pr__res_high_po w=0.35 l=130
+XR2B   R2A    R2B    VSS    sky130_fd_pr__res_high_po w=0.35 l=130
+XR2C   R2B    R2C    VSS    sky130_fd_pr__res_high_po w=0.35 l=130
+XR2D   R2C    C      VSS    sky130_fd_pr__res_high_po w=0.35 l=130
+XQC1   VSS    VSS    C      sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQC2   VSS    VSS    C      sky130_fd_pr__pnp_05v5_W0p68L0p68
+
+* amplifier
+XNN    NB     NB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNT    T      NB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNIB   LD     B1     T      VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNIA   VG     A      T      VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPLD   LD     LD     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPLG   VG     LD     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bias for the rest of the generator, kept off NB so that NB stays fast
+XNNO   NBIAS  NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* off in standby
+XPOFF  VG     AWAKE  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNOFF  NB     AWAKE_B VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNOFO  NBIAS  AWAKE_B VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* start-up
+* The kick stops once the core carries current (NB), not once REF is up,
+* because REF lags the core and a late stop drives REF to the rail.
+XPSR   SU     AWAKE  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPSU   SU     REF    SL     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPSL   SL     AWAKE_B VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNSU   SU     NB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNK    VG     SU     SK     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNKE   SK     AWAKE  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends gamet_vpp_bandgap
+
+* ---------------------------------------------------------------------------
+* VPP generator
+* ---------------------------------------------------------------------------
+
 .subckt gamet_vpp WRITE AWAKE VPP VDD VSS
 
-* boost sequence: switch off, then bottom plate up
-XBS1    WRITE   BS1     VDD VSS gamet_vpp_inv wn=0.42 wp=0.84 nlen=0.4 plen=0.4
-XBS2    BS1     BOFF    VDD VSS gamet_vpp_inv wn=0.42 wp=0.84
-* on both edges the bottom plate follows the switch
-XBS3    BOFF    BS3     VDD VSS gamet_vpp_inv wn=0.42 wp=0.84 nlen=0.7 plen=0.7
-XBS4    BS3     BS4     VDD VSS gamet_vpp_inv wn=0.42 wp=0.84 nlen=0.7 plen=0.7
-XBS5    BS4     BOTN    VDD VSS gamet_vpp_inv wn=0.42 wp=0.84
-* bottom plate driver, slow fall so the switch can refill VPP
-XBOT    BOTN    BOT     VDD VSS gamet_vpp_inv wn=0.42 wp=3 nlen=1
+* enables
+XIAW    AWAKE   AWAKE_B VDD VSS gamet_vpp_inv
+XIW1    WRITE   WRITE_B VDD VSS gamet_vpp_inv
+XIW2    WRITE_B ON      VDD VSS gamet_vpp_inv wn=0.84 wp=1.68
+XIW3    ON      ON_B    VDD VSS gamet_vpp_inv
+XSD1    ON      SD1     VDD VSS gamet_vpp_inv
+XSD2    SD1     SOFF    VDD VSS gamet_vpp_inv
+
+* divider reset, about 5 ns after the write, once VPP is back on VDD
+XBD1    ON      BD1     VDD VSS gamet_vpp_inv nlen=1 plen=1
+XBD2    BD1     BD2     VDD VSS gamet_vpp_inv nlen=1 plen=1
+XBD3    BD2     BD3     VDD VSS gamet_vpp_inv nlen=1 plen=1
+XBD4    BD3     BD4     VDD VSS gamet_vpp_inv nlen=1 plen=1
+XRSN    ON      BD4     RST     VDD VSS gamet_vpp_nor2
+XRSI    RST     RST_B   VDD VSS gamet_vpp_inv
+
+* reference and its buffer
+XBG     AWAKE   AWAKE_B REF NB  VDD VSS gamet_vpp_bandgap
+XBT    TB     NB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBIP   BD     REF    TB     VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBIN   RB     RB     TB     VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBLD   BD     BD     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBLO   RB     BD     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* takes the charge that the amplifier input kicks out when its tail turns on
+XCRB   RB     VSS    sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * VPP precharge switch, gate at VPP level so it stays off during the boost
-XBLS   BOFF  BS1   PGS   PGN   VPP VSS gamet_vpp_shift
-* 6 um2 of switch gate to VPP before the bottom plate rises
+XBLS   SOFF   SD1    PGS    PGN   VPP VSS gamet_vpp_shift
 XPGP   PG     PGN    VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* releases XPGP at once when the write ends
-XPGH   PGN    BOFF   VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPGH   PGN    SOFF   VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pulled down from the VDD side, so the switch turns on even when VPP is low
-XPGN   PG     BS1    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* recharges VPP and feeds the WWL before the boost
+XPGN   PG     SD1    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSW    VPP    PG     VDD    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* bootstrap capacitor, about 250 fF against 130 fF on VPP and one WWL
-XCB    VPP   BOT   sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* bootstrap capacitor, 600 fF
+XCB    VPP    BOT    sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 
-* Clamp near 2.05 V. It is enabled only for the first few ns of the boost,
-* after which VPP floats at the clamped level. A clamp left on would keep
-* draining VPP through its subthreshold tail for the whole write.
-XCP1    BOFF    CP1     VDD VSS gamet_vpp_inv wn=0.42 wp=0.42 nlen=3 plen=3
-XCP2    CP1     CP2     VDD VSS gamet_vpp_inv wn=0.42 wp=0.42 nlen=3 plen=3
-XCPE    BS1     CP2     CLEN    VDD VSS gamet_vpp_nor2
-* wide, so the boost peak is pulled down inside the enable window
-XCL1   CL1    CL1    VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCL2   CL1    CL1    CL2    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* enable, thick oxide because CL2 floats up towards VPP when it is off
-XCLE   CL2    CLEN   VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* capacitive VPP divider, X = 0.59 VPP while writing, X and Y at VDD otherwise
+XCT    VPP    X      sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+XCX    X      Y      sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
+XPRX   X      RST_B  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPRY   Y      RST_B  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNDV   Y      RST_B  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Amplifier input held at RB between writes. Both inputs then sit at the
+* same level, so the tail node moves little when the write starts.
+XSXN   XG     ON     X      VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSXP   XG     ON_B   X      VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRN   XG     ON_B   RB     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSRP   XG     ON     RB     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* write bias, fed from ON so that it draws nothing between writes
+XRBW   ON     NBW    VSS    sky130_fd_pr__res_high_po w=0.35 l=60
+XNBW   NBW    NBW    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* error amplifier, first stage
+XNTI   T1     NB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNTW   T1     NBW    TWF    VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNTF   TWF    ON     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNX    D1     XG     T1     VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR    G2     RB     T1     VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD1   D1     D1     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD2   G2     D1     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* First-stage output parked between writes where the driver starts at about
+* 160 uA. The park level follows the driver's threshold and not VDD, so the
+* first nanosecond of the boost neither stalls at 1.62 V nor overshoots at 1.98 V.
+XPPK   GPK    GPK    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNPK   GPK    NB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSGN   G2     ON_B   GPK    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSGP   G2     ON     GPK    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* error amplifier, bottom-plate driver
+XPO    BOT    G2     PH     VDD  sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPH    PH     ON_B   VDD    VDD  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XNS    BOT    NBW    NSF    VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNSF   NSF    ON     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNRS   BOT    ON_B   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCC    G2     CCR    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XRZ    CCR    BOT    VSS    sky130_fd_pr__res_high_po w=0.35 l=3
 .ends gamet_vpp
