@@ -16,7 +16,18 @@ XNA  Y   A   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.
 XNB  Y   B   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XPA  P1  A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 XPB  Y   B   P1  VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+* holds the stack node within the rails when A turns its PMOS off
+XCP  P1  VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends gamet_vpp_nor2
+
+.subckt gamet_vpp_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+XNA  Y   A   N1  VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB  N1  B   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XPA  Y   A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB  Y   B   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+* holds the stack node within the rails when A turns its NMOS off
+XCN  N1  VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+.ends gamet_vpp_nand2
 
 .subckt gamet_vpp_shift IN INB OUT OUTB VPP VSS
 * pull-downs overpower the cross-coupled pair at VPP = 2.15 V
@@ -73,17 +84,23 @@ XPLG   VG     LD     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0
 * bias for the rest of the generator, kept off NB so that NB stays fast
 XNNO   NBIAS  NBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* off in standby
-XPOFF  VG     AWAKE  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNOFF  NB     AWAKE_B VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNOFO  NBIAS  AWAKE_B VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Off in standby. The switches turn off through a 1 ns RC, so that VG and NB
+* keep them as a path while their channel charge leaves; with 200 ps edges the
+* charge alone lifts VG 0.13 V above VDD.
+XRAW   AWAKE  AWS    VSS    sky130_fd_pr__res_high_po w=0.35 l=50
+XCAW   AWS    VSS    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XRAB   AWAKE_B ABS   VSS    sky130_fd_pr__res_high_po w=0.35 l=50
+XCAB   ABS    VSS    sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XPOFF  VG     AWS    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNOFF  NB     ABS    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNOFO  NBIAS  ABS    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * start-up
 * The kick stops once the core carries current (NB), not once REF is up,
 * because REF lags the core and a late stop drives REF to the rail.
 XPSR   SU     AWAKE  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPSU   SU     REF    SL     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPSL   SL     AWAKE_B VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRSL   VDD    SL     VSS    sky130_fd_pr__res_high_po w=0.35 l=200
 XNSU   SU     NB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNK    VG     SU     SK     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNKE   SK     AWAKE  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -103,13 +120,24 @@ XIW3    ON      ON_B    VDD VSS gamet_vpp_inv
 XSD1    ON      SD1     VDD VSS gamet_vpp_inv
 XSD2    SD1     SOFF    VDD VSS gamet_vpp_inv
 
-* divider reset, about 5 ns after the write, once VPP is back on VDD
-XBD1    ON      BD1     VDD VSS gamet_vpp_inv nlen=1 plen=1
-XBD2    BD1     BD2     VDD VSS gamet_vpp_inv nlen=1 plen=1
-XBD3    BD2     BD3     VDD VSS gamet_vpp_inv nlen=1 plen=1
-XBD4    BD3     BD4     VDD VSS gamet_vpp_inv nlen=1 plen=1
-XRSN    ON      BD4     RST     VDD VSS gamet_vpp_nor2
+* Divider reset about 5 ns after the write, once VPP is back on VDD. The
+* delay is two RC stages because long-channel inverters couple their input
+* edge into the next gate, 0.35 V past the rails.
+XBD1    ON      BD1     VDD VSS gamet_vpp_inv
+XRD1    BD1     BR1     VSS     sky130_fd_pr__res_high_po w=0.35 l=107
+XCD1    BR1     VSS     sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XBD2    BR1     BD2     VDD VSS gamet_vpp_inv
+XRD2    BD2     BR2     VSS     sky130_fd_pr__res_high_po w=0.35 l=107
+XCD2    BR2     VSS     sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XBD3    BR2     BD3     VDD VSS gamet_vpp_inv
+XBD4    BD3     BD4     VDD VSS gamet_vpp_inv
+XRSN    BD4     ON      RST     VDD VSS gamet_vpp_nor2
 XRSI    RST     RST_B   VDD VSS gamet_vpp_inv
+* Bottom plate released only after Y has fallen, whose edge pulls VPP and,
+* through the bootstrap capacitor, a floating bottom plate 0.12 V below VSS.
+XRD3    RST_B   RD1     VDD VSS gamet_vpp_inv
+XRD4    RD1     RD2     VDD VSS gamet_vpp_inv
+XBRS    ON      RD2     BRS     VDD VSS gamet_vpp_nand2
 
 * reference and its buffer
 XBG     AWAKE   AWAKE_B REF NB  VDD VSS gamet_vpp_bandgap
@@ -134,9 +162,10 @@ XCB    VPP    BOT    sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 
 * capacitive VPP divider, X = 0.59 VPP while writing, X and Y at VDD otherwise
 XCT    VPP    X      sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-XCX    X      Y      sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
-XPRX   X      RST_B  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPRY   Y      RST_B  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCX    X      Y      sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+* X reset stronger than Y, so that Y does not kick X past VDD through CX
+XPRX   X      RST_B  VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPRY   Y      RST_B  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNDV   Y      RST_B  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Amplifier input held at RB between writes. Both inputs then sit at the
@@ -172,7 +201,7 @@ XPO    BOT    G2     PH     VDD  sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=6 ad
 XPH    PH     ON_B   VDD    VDD  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XNS    BOT    NBW    NSF    VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XNSF   NSF    ON     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNRS   BOT    ON_B   VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNRS   BOT    BRS    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCC    G2     CCR    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XRZ    CCR    BOT    VSS    sky130_fd_pr__res_high_po w=0.35 l=3
 .ends gamet_vpp
