@@ -195,7 +195,7 @@ RRBL rbl_source RBL 100
 
 .control
 set num_threads=1
-tran 10p 1020n 0 100p
+tran 10p 1020n 0 50p
 if length(time) < 10
   echo "vpp: transient failed"
   quit 1

@@ -137,7 +137,7 @@ XRSI    RST     RST_B   VDD VSS gamet_vpp_inv
 * through the bootstrap capacitor, a floating bottom plate 0.12 V below VSS.
 XRD3    RST_B   RD1     VDD VSS gamet_vpp_inv
 XRD4    RD1     RD2     VDD VSS gamet_vpp_inv
-XBRS    ON      RD2     BRS     VDD VSS gamet_vpp_nand2
+XBRS    RD2     ON      BRS     VDD VSS gamet_vpp_nand2
 
 * reference and its buffer
 XBG     AWAKE   AWAKE_B REF NB  VDD VSS gamet_vpp_bandgap
