@@ -65,7 +65,7 @@ test: pytest
 # ---------------------------------------------------------------------------
 # Each run is BENCH@CORNER. A run simulates the bench twice, as configured
 # and with its time step halved, and compares the figures.
-STEP_RUNS := march@tt march@ff read@tt offset@tt retention@ff energy@tt \
+STEP_RUNS := march@tt march@ff read@tt offset@tt retention@ff energy@tt address@tt vpp@tt \
              standby@ff sense_range@tt column@tt
 STEP_DIR  := build/steps
 
@@ -95,7 +95,7 @@ $(STEP_DIR)/%.txt: $(STEP_DIR)/gamet.toml $(STEP_DIR)/column.toml build
 # crossings of the ranges, outside CI
 # ---------------------------------------------------------------------------
 CROSS_CORNERS := ss_cold_high ff_hot_low ff_rc_high ss_rc_low
-CROSS_BENCHES := march offset sense_range standby column
+CROSS_BENCHES := march offset sense_range standby column vpp
 CROSS_DIR     := build/crossings
 
 crossings: $(foreach c,$(CROSS_CORNERS),$(CROSS_BENCHES:%=$(CROSS_DIR)/%@$(c).txt))

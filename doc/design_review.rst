@@ -176,13 +176,15 @@ not in the macro yet.
        nanoseconds of the boost, above the 2.15 V ceiling, and the march's
        VPP window started 4 ns after the edge.
      - high
-     - The VPP generator is a leaf of its own (gamet_vpp), and the march
+     - The VPP generator is a leaf of its own (gamet_vpp). It regulates
+       the bootstrap against a bandgap reference near 1.2 V through a
+       capacitive divider and an error amplifier on the bootstrap
+       capacitor's bottom plate, so it acts on the boost itself. The march
        prints the VPP and WWL peaks over the whole run and the largest
-       gate-oxide voltage of the cells. The limiter that acts on the peak
-       is not in the macro yet: the first cut's clamp still lets WWL reach
-       2.35 V at tt and 2.45 V at ff.
-     - march figures ``vpp_peak_v``, ``wwl_peak_v``, ``oxide_max_v``; not
-       yet covered by a row (``vpp-limiter`` in signoff/pending)
+       gate-oxide voltage of the cells.
+     - vpp bench rows ``vpp_peak``, ``wwl_peak``, ``vpp_floor``,
+       ``vpp_overshoot``, ``vpp_startup`` and ``vpp_wake`` at every corner;
+       march figures ``vpp_peak_v``, ``wwl_peak_v``, ``oxide_max_v``
    * - R13
      - The ripple reads alternated word (0, 0) and word (0, 1), so every
        stored 1 was read through a schematic column.
@@ -196,9 +198,10 @@ not in the macro yet.
      - The figure was an artefact of the trapezoidal rule (design notes,
        note 1.7): 5.82 pJ with gear on the schematic column. The energy
        bench prints each block's share. With the drawn column extracted the
-       cycle takes 7.37 pJ, and the DIN clock gate is not in the macro yet.
-     - read_energy row, open in signoff/pending; per-block shares in the
-       design notes, note 5.2
+       cycle took 7.37 pJ. The DIN clock gate, the decoder latches and a
+       reference string of twice the resistance bring it to 5.45 pJ before
+       the VPP generator's own current (design notes, notes 5.4 and 5.7).
+     - read_energy row; per-block shares in the design notes
    * - R15
      - The nfet input pair made no decision against REF at code 4 or below
        at ss, so search B measured the amplifier and not the cell.
@@ -212,8 +215,8 @@ not in the macro yet.
      - The read bench keeps the decoder, the reference and each group's
        read path with their loads and reduces columns 4g+2 and 4g+3 to the
        loads they present.
-     - ``cpu_s`` of every bench; the CI total in the README (62 minutes,
-       366 CPU-minutes, still over the 35 minutes)
+     - ``cpu_s`` of every bench; the CI total in the README (design notes,
+       note 1.10)
    * - R17
      - When WWL falls, a written 0 is kicked to -0.34 V at ff and a written
        1 loses about as much.
@@ -226,17 +229,18 @@ not in the macro yet.
        row's data.
      - high
      - The gate's enable is the unregistered WE held by a latch that is
-       transparent while CLK is low. Drafted, not in the macro yet.
-     - not yet covered; the march writes after a read in cycle 87 at every
-       corner
+       transparent while CLK is low (gamet_clock_gate).
+     - march at every corner (its first write follows cycles without WE);
+       hold checks in the design notes, note 5.6
    * - R19
      - The write device is a source follower, so a VPP of 2.0 V writes a 1
        of only 0.82 to 0.94 V at ss and fs, 0 C and 1.62 V.
      - high
-     - The VPP floor is to be set from a sweep of the written SN after WWL
-       falls against VPP at ss and fs, with the limiter.
-     - not yet covered (with the VPP limiter); march and read rows hold at
-       ss and fs with the first-cut VPP
+     - The regulated VPP generator holds VPP inside its window, and the
+       vpp_sweep bench gives the written SN after WWL falls against VPP.
+       The floor of the vpp_floor row (1.90 V) was not yet tied to that
+       sweep at ss and fs in this cut.
+     - vpp_floor row; march and read rows at ss and fs
    * - R20
      - With column 4g+1 reduced to a load, the trim's search B and final
        check read 0000 at every code and the fail flag rises on every die.
@@ -251,13 +255,11 @@ not in the macro yet.
      - high
      - Each bench's CPU time is measured and printed; the budget is recast
        on 8 cores.
-     - ``cpu_s`` of every bench; the CI total in the README (62 minutes,
-       still over the 35 minutes)
+     - ``cpu_s`` of every bench; the CI total in the README
    * - R22
      - Gating the DIN registers alone leaves about 6.5 pJ.
      - high
-     - The per-block shares are measured (decoder 1.55 pJ of 7.37 pJ on
-       the extracted column). The decoder's savings are not in the macro
-       yet.
-     - read_energy row, open in signoff/pending; energy bench per-block
-       figures
+     - The decoder's inputs are latches open while CLK is low, the delayed
+       clock is gone and the SAE chain is shorter (decoder 1.20 pJ against
+       1.55 pJ on the extracted column).
+     - read_energy row; energy bench per-block figures

@@ -130,10 +130,11 @@ netlists in macro/. The table lists the leaf blocks and their ports.
 | gamet_sense_amp | INP INN SAE OUT VDD VSS | StrongARM with formed-channel nfet input pair, pfet preamplifier for the low reference codes, output latch |
 | gamet_column | WWL0..15 RWL0..15 WBL RBL PRE_B SEL SEL_B MUXOUT SAE REF DOUT VDD VSS | the drawn column: 16 cells, precharge, one mux switch, the sense amplifier |
 | gamet_write_driver | DIN CLK WEN WBL VDD VSS | DIN register, gate with WEN, inverter output |
-| gamet_reference | TRIM3..0 STBY REF VDD VSS | 32-unit res_high_po string of 62 kohm, 16:1 tap tree, MIM capacitor |
-| gamet_row_decoder | CLK WE RE STBY A3..0 CS1..0 WWL0..15 RWL0..15 PRE_B SAE SEL0..3 SEL_B0..3 WEN WRITE AWAKE VPP VDD VSS | input registers, 2+2 predecode, RWL drivers, VPP level-shifted WWL drivers, SAE chain, column decode |
-| gamet_vpp | WRITE AWAKE VPP VDD VSS | VPP bootstrap with its MIM capacitor, level-shifted precharge switch and diode clamp |
+| gamet_reference | TRIM3..0 STBY REF VDD VSS | 32-unit res_high_po string of 125 kohm, 16:1 tap tree, MIM capacitor |
+| gamet_row_decoder | CLK WE RE STBY A3..0 CS1..0 WWL0..15 RWL0..15 PRE_B SAE SEL0..3 SEL_B0..3 WEN WRITE AWAKE VPP VDD VSS | input latches open while CLK is low, 2+2 predecode, RWL drivers, VPP level-shifted WWL drivers, SAE chain, column decode |
+| gamet_vpp | WRITE AWAKE VPP VDD VSS | VPP bootstrap with its MIM capacitor and level-shifted precharge switch, regulated against a bandgap reference through a capacitive divider and an error amplifier on the bottom plate |
 | gamet_input_flop | D CLK Q VDD VSS | rising-edge input register |
+| gamet_clock_gate | CLK EN GCLK VDD VSS | clock of the 16 DIN registers, WE held in a latch open while CLK is low |
 
 A, CS, WE, RE and STBY are registered in the row decoder and DIN in each
 write driver at the rising edge of CLK, so the inputs may change 0.5 ns after
