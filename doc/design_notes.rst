@@ -192,6 +192,10 @@ words, and with the 0.5 ns cap it read all 64 words with and without
 resolved at a 1 ns cap even with gear, so every deck that senses keeps the
 0.5 ns cap, and ``bypass=1`` stays.
 
+With these changes the whole CI run on a fresh clone of commit 5291b42 took
+25.4 minutes (183 CPU-minutes) on 8 cores, with 500 to 513 CPU-seconds for
+the march at each corner and about 396 for each die of the read bench.
+
 2. Reference
 ============
 
@@ -446,6 +450,95 @@ corner so that the next cut is judged on it.
 
 WWL reaches 50% of VPP 2.6 ns after CLK at ss against a 2 ns budget, because
 the write path waits for the delayed clock and then for the level shifter.
+
+4.6 Regulated VPP generator
+---------------------------
+
+The first cut's diode clamp let WWL reach 2.44 V at ff in the boost's
+first nanoseconds. The generator now regulates the boost itself. A bandgap
+reference (PNP 1:8, res_high_po, 0.5 uA a branch, off in standby, with a
+start-up kick that stops once the core carries current) gives REF near
+1.2 V. While a write is on, a capacitive divider gives 0.59 of VPP, and an
+error amplifier compares it with the buffered reference and drives the
+bottom plate of the 600 fF MIM bootstrap capacitor, so VPP rises to its
+regulated level and no further. Between writes the amplifier's output is
+parked near the driver's threshold, so the first nanosecond of the boost
+neither stalls at 1.62 V nor overshoots at 1.98 V.
+
+The vpp bench holds the generator alone with the 16 row drivers, the
+written rows' cells and the gate load of the others, from a 100 ns VDD
+ramp, through writes, reads and a standby period. The CI run of commit
+5291b42 gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - VPP peak (V)
+     - 2.076
+     - 2.078
+     - 2.081
+     - 2.048
+     - 2.080
+   * - WWL peak (V)
+     - 2.073
+     - 2.086
+     - 2.075
+     - 2.057
+     - 2.085
+   * - Lowest VPP in the write pulses (V)
+     - 2.038
+     - 1.948
+     - 2.047
+     - 1.950
+     - 1.938
+   * - Step overshoot (mV)
+     - 13.4
+     - 13.3
+     - 4.8
+     - 13.3
+     - 22.3
+   * - Start-up from the ramp (ns)
+     - 47.7
+     - 77.1
+     - 40.0
+     - 58.2
+     - 58.2
+   * - Wake-up from standby (ns)
+     - 35.1
+     - 45.2
+     - 40.1
+     - 51.6
+     - 37.0
+   * - Current while awake (uA)
+     - 4.93
+     - 4.10
+     - 6.54
+     - 5.38
+     - 4.61
+   * - Current in standby (uA)
+     - 0.020
+     - 0.020
+     - 0.172
+     - 0.023
+     - 0.027
+
+The march of the same run gave VPP and WWL peaks of 2.05 to 2.09 V over the
+whole macro at every corner, and a largest gate-oxide voltage of 2.091 V.
+The start-up at ss, 77.1 ns against its 80 ns row, has little margin. The
+vpp_sweep bench at fs, 0 C and 1.62 V gave a written SN, 10 ns after WWL
+falls, of 0.990, 1.032, 1.074, 1.117 and 1.159 V at a VPP of 1.80, 1.85,
+1.90, 1.95 and 2.00 V, so the 1.90 V floor writes 1.07 V there. The sweep
+was not run at ss. With the maximum step halved, the vpp bench moved its
+peaks by under 1% at ss and ff (2.078 to 2.060 V and 2.081 to 2.073 V),
+in runs made before the generator was placed on the current decoder.
+The vpp bench was not run at the crossings.
 
 5. Macro
 ========
@@ -770,8 +863,10 @@ note 5.4 and after this change (together with the longer pull-ups of note
      - 6.443
      - 5.449
 
-The row is met at 5.45 pJ, against 6 pJ, on this third attempt. The goal of
-5 pJ is not reached. The drawn sense amplifier's wiring (note 3.6) is the
+The row is met at 5.45 pJ, against 6 pJ, on this third attempt. With the
+regulated VPP generator of note 4.6, whose reference and amplifier draw
+4.9 uA while awake, the CI run of commit 5291b42 gave 5.82 pJ (VDD_VPP
+0.35 pJ). The goal of 5 pJ is not reached. The drawn sense amplifier's wiring (note 3.6) is the
 next place to look.
 
 5.8 Standby leakage of the long pull-ups
@@ -1149,3 +1244,12 @@ step halved on this netlist. Their step was checked the other way on the
 read bench, where a cap of 1 ns instead of 0.5 ns moved no figure by more
 than 0.01% (note 1.9), and on the energy bench, where gear at 0.1 ns and
 0.5 ns agreed within 0.2% (note 1.7).
+
+The table above is from the netlist before the decoder latches, the DIN
+clock gate, the reference string of note 5.7, the long pull-ups of note 5.8,
+the shorter trim search and the regulated VPP generator. ``make step-check``
+was not rerun on the current netlist, and ``make crossings`` was not rerun
+after those changes either, so both records stand for the earlier netlist
+only. The one step comparison made on the current macro is the march of
+note 1.10, where the cap of 1 ns misread 4 words and the cap of 0.5 ns read
+them all.

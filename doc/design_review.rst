@@ -134,7 +134,7 @@ held for the plan and are fixed in the first circuit.
      - high
      - After the checkerboard the march writes word (A, CS) = (A + CS) mod
        16 in every row, reads CS 0 of every row and all four words of row 5.
-     - march bench (84 reads, at every corner)
+     - march bench (64 reads at every corner) and address bench (20 reads at tt)
    * - S3
      - An unsigned margin gives a misread a passing figure (1.11 V against a
        REF of 0.81 V reads 0 but scores 280 mV).

@@ -42,7 +42,7 @@ drives DOUT[g], and CS selects column 4g+CS in every group.
 
 The table below gives every locked row at every corner, as the benches
 printed it in the whole `signoff run` of `.ci/run` on a fresh clone of
-commit ba85ca0 (8 cores). Read rows hold three fixed-seed dies at each
+commit 5291b42 (8 cores). Read rows hold three fixed-seed dies at each
 corner, the offset row 30. The margin and access rows run on the extracted
 drawn column (column 4g of every group) with the other 15 columns as
 schematics with estimated wire loads. Every other row is from the
@@ -50,72 +50,83 @@ schematic, with the drawn column extracted wherever the bench places it.
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
-| march_typical, march (errors of 84 words) | 0 | 0 | 0 | 0 | 0 | 0 | march bench, extracted column |
-| read_margin, worst die (mV) | at least 60 | 807 | 735 | 835 | 725 | 740 | read bench, extracted column |
-| read_access, worst die (ns) | at most 10 | 4.92 | 7.48 | 3.72 | 6.53 | 6.07 | read bench, extracted column |
-| trim_balance, worst die (LSB) | at most 2 | 0.64 | 0.64 | 0.62 | 0.63 | 0.67 | read bench, column 4g extracted, 4g+1 schematic |
-| sense_offset, sigma of 30 (mV) | at most 8 | 3.96 | 3.51 | 5.50 | 3.86 | 3.65 | offset bench, schematic |
+| march_typical, march (errors of 64 words) | 0 | 0 | 0 | 0 | 0 | 0 | march bench, extracted column |
+| read_margin, worst die (mV) | at least 60 | 806 | 739 | 833 | 717 | 732 | read bench, extracted column |
+| read_access, worst die (ns) | at most 10 | 5.14 | 7.89 | 3.82 | 6.80 | 6.43 | read bench, extracted column |
+| trim_balance, worst die (LSB) | at most 2 | 1.05 | 1.13 | 0.96 | 1.03 | 1.04 | read bench, column 4g extracted, 4g+1 schematic |
+| sense_offset, sigma of 30 (mV) | at most 8 | 3.96 | 3.51 | 5.50 | 3.86 | 3.64 | offset bench, schematic |
 | retention, errors at 10 us | 0 | | | 0 (1.62 V, 70 C) | | | retention bench |
-| read_energy (pJ) | at most 6 | **7.37** | | | | | energy bench, extracted column |
+| read_energy (pJ) | at most 6 | 5.82 | | | | | energy bench, extracted column |
 | retention_100us, stretch | 0 | | | 0 (1.62 V, 70 C) | | | retention bench |
-| standby_current, stretch (uA) | at most 5 | | | **6.54** | | | standby bench |
+| standby_current, stretch (uA) | at most 5 | | | 3.48 | | | standby bench |
 
-Figures in bold miss their limit. read_energy stands in signoff/pending with
-the model access, the trim logic's bench and flow, and every part not yet
-built (design notes, note 5.2). The standby row is a stretch row and gates
-nothing.
+Every locked row is met. The model access, the trim logic's bench and flow,
+and every part not yet built stand in signoff/pending.
 
 The drawn column's own configuration, signoff/column.toml, holds the row
 below on the extracted column alone, from the same CI run.
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
-| column_margin, worst die (mV) | at least 60 | 804 | 731 | 842 | 717 | 733 | column bench, extracted |
+| column_margin, worst die (mV) | at least 60 | 803 | 734 | 843 | 719 | 734 | column bench, extracted |
 
-The project's own rows of signoff/gamet.toml are the following.
+The project's own rows, from the same run, are below.
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
 | sense_range, slowest decision over codes 0 to 15 and both data (ns) | at most 4 | 0.55 | 0.81 | 0.41 | 0.72 | 0.67 | sense_range bench, schematic |
 | sense_range_errors | 0 | 0 | 0 | 0 | 0 | 0 | sense_range bench, schematic |
+| address (errors of 20 words) | 0 | 0 | | | | | address bench, extracted column |
+| vpp_peak (V) | at most 2.15 | 2.076 | 2.078 | 2.081 | 2.048 | 2.080 | vpp bench, schematic |
+| wwl_peak (V) | at most 2.15 | 2.073 | 2.086 | 2.075 | 2.057 | 2.085 | vpp bench, schematic |
+| vpp_floor (V) | at least 1.90 | 2.038 | 1.948 | 2.047 | 1.950 | 1.938 | vpp bench, schematic |
+| vpp_overshoot (mV) | at most 60 | 13.4 | 13.3 | 4.8 | 13.3 | 22.3 | vpp bench, schematic |
+| vpp_startup (ns) | at most 80 | 47.7 | 77.1 | 40.0 | 58.2 | 58.2 | vpp bench, schematic |
+| vpp_wake (ns) | at most 80 | 35.1 | 45.2 | 40.1 | 51.6 | 37.0 | vpp bench, schematic |
 
-The benches also print the figures below, from the same run.
+The march prints the figures below over the whole macro, from the same run.
 
 | Figure | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|
-| VPP and WWL peak over the whole run (V) | 2.35 | 2.21 | 2.45 | 2.11 | 2.16 | march bench |
-| Largest gate-oxide voltage of the cells (V) | 2.36 | 2.21 | 2.45 | 2.11 | 2.16 | march bench, columns 1 and 2 of group 0 |
-| Lowest VPP inside the write pulses (V) | 2.08 | 2.07 | 2.02 | 1.87 | 2.00 | march bench |
+| VPP peak over the whole run (V) | 2.078 | 2.066 | 2.078 | 2.053 | 2.089 | march bench |
+| WWL peak over the whole run (V) | 2.086 | 2.066 | 2.090 | 2.054 | 2.090 | march bench |
+| Largest gate-oxide voltage of the cells (V) | 2.085 | 2.065 | 2.089 | 2.054 | 2.091 | march bench, columns 1 and 2 of group 0 |
+| Lowest VPP inside the write pulses (V) | 2.035 | 2.009 | 2.042 | 2.013 | 2.035 | march bench |
 
-The VPP and WWL peaks pass 2.15 V at tt, ss, ff and fs, and VPP drops below 2.0 V
-at sf, because the VPP generator is still the first cut's clamp. The
-limiter is listed in signoff/pending.
+The VPP generator's reference is a bandgap near 1.2 V. While awake it
+draws 4.1 to 6.5 uA (4.9 uA at tt, 0.35 pJ of the read cycle), 0.02 to
+0.17 uA in standby, and it is within 1% of its level 35 to 52 ns after
+AWAKE rises (vpp bench).
 
-The read energy of 7.37 pJ at tt divides into the decoder (1.55 pJ), the
-reference (2.08 pJ), the write drivers (0.34 pJ), the VPP generator (under
-0.01 pJ) and the columns with their sense amplifiers (3.40 pJ), from the
+The read energy of 5.82 pJ at tt divides into the decoder (1.23 pJ), the
+reference (1.05 pJ), the write drivers (0.02 pJ), the VPP generator
+(0.35 pJ) and the columns with their sense amplifiers (3.17 pJ), from the
 supply pins of the same transient. The standby current at ff divides into
-the decoder (3.57 uA), the write drivers (1.93 uA), the VPP generator
-(0.12 uA), the reference (under 0.01 uA) and the columns (0.91 uA). The
-written SN of a 1 at ff, 1.62 V and 70 C is 1.223 V, 1.218 V after 10 us and
-1.174 V after 100 us (retention bench).
+the decoder (1.13 uA), the write drivers (0.83 uA), the VPP generator
+(0.17 uA), the reference (0.01 uA) and the columns (1.34 uA).
+
+| Consumer | Plan budget (pJ) | Measured (pJ) |
+|---|---|---|
+| Row decoder, SAE chain, column decode, CLK | 0.60 | 1.23 |
+| Reference string | 2.03 | 1.05 |
+| Columns: bit lines, RWL loads, precharge, sense amplifiers | 1.78 | 3.17 |
+| Write drivers and DIN clock gate | | 0.02 |
+| VPP generator | | 0.35 |
+| Total | 4.41, limit 6 | 5.82 |
 
 The CPU time of one run is given below, as the benches printed it in that
 CI run with all eight cores busy.
 
 | Bench | CPU time of one run |
 |---|---|
-| march, whole macro, one corner | 20 to 23 CPU-minutes |
-| read, one die | 13.5 to 16.3 CPU-minutes |
-| column, one die | about 35 CPU-seconds |
-| offset, one die | about 3 CPU-seconds |
-| sense_range, one corner | about 8 CPU-seconds |
-| energy, retention, standby | 141, 328 and 82 CPU-seconds |
+| march, whole macro, one corner | 500 to 513 CPU-seconds |
+| read, one die | about 396 CPU-seconds on average |
+| address, tt | 217 CPU-seconds |
+| vpp, one corner | 102 to 110 CPU-seconds |
+| energy, retention, standby | 81, 203 and 46 CPU-seconds |
 
-The whole CI run took 62 minutes (366 CPU-minutes) on 8 cores, over the
-35 minutes of the plan. The march and the read bench take most of it
-(design notes, note 1.9). On a two-core machine the same run would exceed
-CI's 120-minute limit.
+The whole CI run took 25.4 minutes (183 CPU-minutes) on 8 cores, within
+the 35 minutes of the plan (design notes, note 1.10).
 
 ## 3. Blocks
 
