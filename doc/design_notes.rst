@@ -1248,8 +1248,49 @@ than 0.01% (note 1.9), and on the energy bench, where gear at 0.1 ns and
 The table above is from the netlist before the decoder latches, the DIN
 clock gate, the reference string of note 5.7, the long pull-ups of note 5.8,
 the shorter trim search and the regulated VPP generator. ``make step-check``
-was not rerun on the current netlist, and ``make crossings`` was not rerun
-after those changes either, so both records stand for the earlier netlist
-only. The one step comparison made on the current macro is the march of
-note 1.10, where the cap of 1 ns misread 4 words and the cap of 0.5 ns read
-them all.
+was then rerun on commit 4690cd2, whose circuits and benches are those of
+the CI run of note 1.10. It gave the comparisons below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 55 25
+
+   * - Run
+     - Figures, as configured and halved
+     - Largest move
+   * - address at tt
+     - errors 0, 0; reads 20, 20
+     - 0
+   * - column at tt
+     - margin 808.66, 808.75 mV; access 5.037, 5.047 ns; offset -66.09,
+       -66.09 mV
+     - 0.29% of 1 LSB (stored-0 loss)
+   * - energy at tt
+     - read_pj 5.819, 5.822; decoder 1.231, 1.227; columns 3.171, 3.178;
+       VPP 0.3545, 0.3545
+     - 0.33% (decoder)
+   * - offset at tt
+     - offset -58.08, -58.08 mV
+     - 0.00%
+   * - sense_range at tt
+     - slowest decision 0.5497, 0.5498 ns; wrong 0, 0
+     - 0.04% (kick)
+   * - standby at ff
+     - 3.4755, 3.4759 uA
+     - 0.04% (reference share)
+   * - retention at ff, 1.62 V, 70 C
+     - written SN 1.3186, 1.3186 V; after 10 us 1.3134, 1.3134 V; after
+       100 us 1.2672, 1.2672 V; errors 0, 0
+     - 0.00%, read from the two run logs
+
+Two of the runs are listed misses of the target itself, outside CI. For
+retention the compare step looked for a folder named after the corner
+alone, while a run with conditions has its conditions in the folder name,
+so the target printed no comparison and the figures above were read from
+the two logs. For vpp the halved configuration had no vpp bench, because
+the script cuts the configuration at its first [[fault]] table and the vpp
+entries stand after it, so vpp was not compared. Both are faults of
+benches/step_check.py, which was not mended after the CI run.
+
+``make crossings`` was not rerun after these changes, so the crossing
+records of section 7 stand for the earlier netlist only.
