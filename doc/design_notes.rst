@@ -1282,6 +1282,23 @@ the CI run of note 1.10. It gave the comparisons below.
      - written SN 1.3186, 1.3186 V; after 10 us 1.3134, 1.3134 V; after
        100 us 1.2672, 1.2672 V; errors 0, 0
      - 0.00%, read from the two run logs
+   * - march at tt
+     - errors 0, 0 of 64; VPP peak 2.0784, 2.0831 V; WWL peak 2.0861,
+       2.0881 V; oxide 2.0853, 2.0873 V
+     - 0.42% (VPP in the write pulses)
+   * - march at ff
+     - errors 0, 0 of 64; VPP peak 2.0779, 2.0784 V; WWL peak 2.0901,
+       2.0851 V; oxide 2.0892, 2.0842 V
+     - 0.24% (WWL peak)
+   * - read at tt
+     - margin 813.86, 814.01 mV; access 5.092, 5.096 ns; balance 1.0570,
+       1.0872 LSB
+     - 2.78% (balance), missed
+
+The read bench's balance moved by 2.78% (0.03 LSB) with its step halved,
+over the 2% of the check, and stays a listed miss: the balance is the
+difference of two margins near 0.9 V, so 0.03 LSB is 1.7 mV between them,
+and the halved run puts it further from its 2 LSB limit by that amount.
 
 Two of the runs are listed misses of the target itself, outside CI. For
 retention the compare step looked for a folder named after the corner
