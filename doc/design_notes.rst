@@ -1298,7 +1298,7 @@ the CI run of note 1.10. It gave the comparisons below.
 The read bench's balance moved by 2.78% (0.03 LSB) with its step halved,
 over the 2% of the check, and stays a listed miss: the balance is the
 difference of two margins near 0.9 V, so 0.03 LSB is 1.7 mV between them,
-and the halved run puts it further from its 2 LSB limit by that amount.
+and the halved run puts it that much closer to its 2 LSB limit.
 
 Two of the runs are listed misses of the target itself, outside CI. For
 retention the compare step looked for a folder named after the corner
