@@ -7,6 +7,9 @@ halved, and compares the figures of a normal and a halved run.
     step_check.py write CONFIG FOLDER     halved decks and configuration
     step_check.py compare NORMAL HALVED   figures of two run folders
 
+A run folder that does not exist is looked for as the one folder beside it
+named after the corner and its conditions (ff_temp_70_vdd_1.62).
+
 A figure is a printed name that ends in a unit (margin_mv, balance_lsb) or
 a count (errors). It passes when it moves by less than LIMIT_PCT of the
 larger of its two values and one unit of its scale (1 LSB, 10 mV, 1 ns),
@@ -107,16 +110,45 @@ def write(config, folder):
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(halve_deck(pathlib.Path(deck).read_text()))
         text = text.replace(f'"{deck}"', f'"{target}"')
-    # planted faults belong to the sign-off run, not to this check
-    text = re.split(r"^\[\[fault\]\]", text, flags=re.MULTILINE)[0]
-    (folder / config.name).write_text(text)
+    (folder / config.name).write_text(drop_faults(text))
     return decks
+
+
+TABLE = re.compile(r"^\s*\[")
+
+
+def drop_faults(text):
+    """The configuration without its [[fault]] tables: planted faults belong
+    to the sign-off run, not to this check. Each table runs to the next
+    table header, so benches and rows after a fault are kept."""
+    kept = []
+    in_fault = False
+    for line in text.splitlines():
+        if TABLE.match(line):
+            in_fault = line.strip() == "[[fault]]"
+        if not in_fault:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def run_folder(path):
+    """The run folder of one corner. A run at a corner with stated
+    conditions is named after the corner and its conditions
+    (ff_temp_70_vdd_1.62), so a missing folder is looked for as the one
+    folder beside it whose name starts with the corner and an underscore."""
+    path = pathlib.Path(path)
+    if path.is_dir():
+        return path
+    matches = sorted(p for p in path.parent.glob(path.name + "_*") if p.is_dir())
+    if len(matches) != 1:
+        raise StepError(f"{len(matches)} run folders for {path}")
+    return matches[0]
 
 
 def figures(folder):
     """name = number lines of every log in a run folder, last one wins."""
     found = {}
-    logs = sorted(pathlib.Path(folder).glob("*.log"))
+    logs = sorted(run_folder(folder).glob("*.log"))
     if not logs:
         raise StepError(f"no log in {folder}")
     for log in logs:

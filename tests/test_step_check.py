@@ -109,3 +109,54 @@ def test_a_step_held_in_a_variable_is_halved_at_its_set_line():
 def test_a_step_variable_without_a_set_line_fails():
     with pytest.raises(step_check.StepError):
         step_check.halve_deck("t\n.control\ntran 5p 1n 0 $maxstep\n.endc\n")
+
+
+CONFIG = """name = "x"
+[[bench]]
+name = "a"
+deck = "a.sp"
+
+[[fault]]
+patch = "one.patch"
+fails = "spec:a"
+
+[[bench]]
+name = "b"
+deck = "b.sp"
+
+[[row]]
+id = "b_row"
+
+[[fault]]
+patch = "two.patch"
+fails = "spec:b_row"
+"""
+
+
+def test_every_fault_table_is_dropped_and_what_follows_kept():
+    text = step_check.drop_faults(CONFIG)
+    assert "[[fault]]" not in text
+    assert "patch" not in text and "fails" not in text
+    assert 'deck = "b.sp"' in text
+    assert 'id = "b_row"' in text
+    assert text.count("[[bench]]") == 2
+
+
+def test_a_config_without_faults_is_kept():
+    text = 'name = "x"\n[[bench]]\nname = "a"\n'
+    assert step_check.drop_faults(text) == text
+
+
+def test_a_corner_with_conditions_is_found_beside_its_name():
+    found = step_check.figures(CASES / "bench" / "ff")
+    assert found == {"margin_mv": 650.0}
+
+
+def test_two_folders_for_one_corner_fail():
+    with pytest.raises(step_check.StepError):
+        step_check.figures(CASES / "twice" / "ff")
+
+
+def test_a_corner_with_no_folder_fails():
+    with pytest.raises(step_check.StepError):
+        step_check.figures(CASES / "bench" / "ss")
