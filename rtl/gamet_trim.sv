@@ -52,6 +52,10 @@ module gamet_trim (
   assign next_found     = word_ok ? candidate : found;
   assign next_candidate = next_found | (4'b0001 << (bit_index - 2'd1));
 
+  // first trial of search B: nothing found yet, bit 3 under test, inverted
+  logic [3:0] first_one_trial;
+  assign first_one_trial = ~(4'd0 | (4'b0001 << 2'd3));
+
   // final code, ceil of the mean
   logic [3:0] last_one;
   logic [4:0] code_sum;
@@ -118,7 +122,7 @@ module gamet_trim (
             search_one <= 1'b1;
             bit_index  <= 2'd3;
             found      <= 4'd0;
-            trim       <= 4'b0111;
+            trim       <= first_one_trial;
             state      <= READ;
           end else begin
             low_one <= last_one;
