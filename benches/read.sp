@@ -9,6 +9,7 @@ GAMET read: trim in the loop, then both data under ripple at eight phases
 .include $ROOT/macro/gamet_macro.spice
 .include $ROOT/benches/macro_pins.inc
 .include $ROOT/build/stimulus/read_ripple.inc
+.include $ROOT/build/stimulus/read_cycles.inc
 
 * ---------------------------------------------------------------------------
 * supply with ripple in series through 1 ohm
@@ -120,14 +121,10 @@ let ok = 1
 * sequence cycles
 * ---------------------------------------------------------------------------
 * The macro registers the read of cycle k at the rising edge at
-* 20 ns + k * 40 ns. The last offset step is read in cycle 16, the trimmed
-* words (0, 0) and (0, 1) in cycles 45 and 46, and the ripple reads take
-* cycles 50 to 65, word (0, 0) in the even ones and word (1, 0) in the odd.
-let offset_cycle = 16
-let zero_cycle = 45
-let one_cycle = 46
-let ripple_first = 50
-let ripple_last = 65
+* 20 ns + k * 40 ns. The include read_cycles.inc, written by stimulus.py,
+* gives the cycle of the last offset step (offset_cycle), of the trimmed
+* words (0, 0) and (0, 1) (zero_cycle, one_cycle), and the ripple reads
+* from ripple_first to ripple_last, word (0, 0) first and word (1, 0) next.
 
 * ---------------------------------------------------------------------------
 * sequence landed: trim done, no trim fail, ripple reads all correct
@@ -161,19 +158,23 @@ end
 * ---------------------------------------------------------------------------
 * The first SAE rise after the cycle's edge; a cycle with none within 15 ns
 * voids the figures.
-let sense_of = vector(80)
-foreach cycle 16 45 46 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65
-  let edge = 20n + $cycle * 40n - 1n
-  let sense_at = -1
-  meas tran sense_at when v(xm.sae)=$&half rise=1 td=$&edge
-  if sense_at < edge
-    let sense_at = 1
+let sense_of = vector(ripple_last + 1)
+let cycle = offset_cycle
+while cycle <= ripple_last
+  if (cycle = offset_cycle) | (cycle = zero_cycle) | (cycle = one_cycle) | (cycle >= ripple_first)
+    let edge = 20n + cycle * 40n - 1n
+    let sense_at = -1
+    meas tran sense_at when v(xm.sae)=$&half rise=1 td=$&edge
+    if sense_at < edge
+      let sense_at = 1
+    end
+    if sense_at - edge > 15n
+      echo "read: no sense instant in cycle $&cycle"
+      let ok = 0
+    end
+    let sense_of[cycle] = sense_at
   end
-  if sense_at - edge > 15n
-    echo "read: no sense instant in cycle $cycle"
-    let ok = 0
-  end
-  let sense_of[$cycle] = sense_at
+  let cycle = cycle + 1
 end
 
 * ---------------------------------------------------------------------------

@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_stimulus.py  bench sequences, pin drive and ripple
 # ---------------------------------------------------------------------------
+import pathlib
+import subprocess
+
 import pytest
 
 import stimulus
@@ -101,3 +104,45 @@ def test_ripple_is_off_outside_the_reads():
     assert ripple_at(end + 2e-9) == 0
     times = [time for time, _ in stimulus.ripple_points()]
     assert times == sorted(times)
+
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def sequencer_reads(tmp_path):
+    """(cycle, a, cs, force) of every read of the read bench's sequencer."""
+    program = tmp_path / "read_seq.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program),
+                    str(ROOT / "tests/cases/read_seq/tb.sv"),
+                    str(ROOT / "tb/gamet_read_seq.sv"), str(ROOT / "rtl/gamet_trim.sv")],
+                   check=True)
+    run = subprocess.run(["vvp", "-n", str(program)], check=True,
+                         capture_output=True, text=True)
+    reads = [tuple(int(word) for word in line.split()[1:])
+             for line in run.stdout.splitlines() if line.startswith("read ")]
+    assert reads, "the sequencer printed no read"
+    return reads
+
+
+def test_read_cycles_match_the_sequencer(tmp_path):
+    reads = sequencer_reads(tmp_path)
+    forced = [read for read in reads if read[3]]
+    assert len(forced) == 7
+    assert forced[-1][0] == stimulus.READ_OFFSET_CYCLE
+    ripple = reads[-stimulus.RIPPLE_READS:]
+    assert [read[0] for read in ripple] == list(
+        range(stimulus.RIPPLE_FIRST_CYCLE, stimulus.RIPPLE_FIRST_CYCLE + stimulus.RIPPLE_READS))
+    assert [read[1] for read in ripple] == [index % 2 for index in range(stimulus.RIPPLE_READS)]
+    trim = reads[len(forced):-stimulus.RIPPLE_READS]
+    # the trim ends with its checks of word (0, 0) and word (0, 1)
+    assert trim[-2][:3] == (stimulus.READ_ZERO_CYCLE, 0, 0)
+    assert trim[-1][:3] == (stimulus.READ_ONE_CYCLE, 0, 1)
+
+
+def test_read_cycles_include():
+    text = stimulus.read_cycles_include()
+    assert ".csparam offset_cycle=16" in text
+    assert ".csparam zero_cycle=45" in text
+    assert ".csparam one_cycle=46" in text
+    assert ".csparam ripple_first=50" in text
+    assert ".csparam ripple_last=65" in text
