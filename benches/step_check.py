@@ -26,7 +26,9 @@ LIMIT_PCT = 2.0
 COUNTS = ("errors", "wrong", "failures", "reads")
 FLOORS = {"lsb": 1.0, "mv": 10.0, "ns": 1.0, "v": 0.1, "pj": 1.0, "ua": 1.0,
           "pct": 1.0, "deg": 10.0, "s": 0.0}
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# "name = value", or a measure's "name = value at= t" or "from= t to= t"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)"
+                    r"(?:\s+[a-z]+=\s*[-+0-9.eE]+)*\s*$")
 TRAN = re.compile(r"^(\s*tran\s+)(.*)$", re.IGNORECASE)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 

@@ -160,3 +160,12 @@ def test_two_folders_for_one_corner_fail():
 def test_a_corner_with_no_folder_fails():
     with pytest.raises(step_check.StepError):
         step_check.figures(CASES / "bench" / "ss")
+
+
+def test_a_measure_line_is_a_figure(tmp_path):
+    (tmp_path / "run.log").write_text(
+        "vpp_peak_v          =  2.075907e+00 at=  1.850089e-07\n"
+        "read_a = 4.9e-06 from= 4.6e-07 to= 5.0e-07\n"
+        "peak_v = 2.0 at= later\n")
+    found = step_check.figures(tmp_path)
+    assert found == {"vpp_peak_v": pytest.approx(2.075907), "read_a": pytest.approx(4.9e-06)}
