@@ -149,12 +149,14 @@ CGATE13 WWL13 0 59f
 CGATE14 WWL14 0 59f
 
 * decoder and write-driver stand-ins, 100 ohm and 200 ps edges
-VWRITE write_source 0 PWL(0n 0 181n 0 181.2n {vdd} 200n {vdd} 200.2n 0 261n 0 261.2n {vdd} 280n {vdd} 280.2n 0 301n 0 301.2n {vdd} 320n {vdd} 320.2n 0 341n 0 341.2n {vdd} 360n {vdd} 360.2n 0 381n 0 381.2n {vdd} 400n {vdd} 400.2n 0 901n 0 901.2n {vdd} 920n {vdd} 920.2n 0 941n 0 941.2n {vdd} 960n {vdd} 960.2n 0)
+* Row 14 is written at 841 ns, 20 ns after AWAKE, as in the cycle that
+* leaves standby, where the boost must stay off.
+VWRITE write_source 0 PWL(0n 0 181n 0 181.2n {vdd} 200n {vdd} 200.2n 0 261n 0 261.2n {vdd} 280n {vdd} 280.2n 0 301n 0 301.2n {vdd} 320n {vdd} 320.2n 0 341n 0 341.2n {vdd} 360n {vdd} 360.2n 0 381n 0 381.2n {vdd} 400n {vdd} 400.2n 0 841n 0 841.2n {vdd} 860n {vdd} 860.2n 0 901n 0 901.2n {vdd} 920n {vdd} 920.2n 0 941n 0 941.2n {vdd} 960n {vdd} 960.2n 0)
 VAWAKE awake_source 0 PWL(0n 0 101n 0 101.2n {vdd} 501n {vdd} 501.2n 0 821n 0 821.2n {vdd})
 VHIGHW0 highw0_source 0 PWL(0n 0 181.2n 0 181.4n {vdd} 200.2n {vdd} 200.4n 0 301.2n 0 301.4n {vdd} 320.2n {vdd} 320.4n 0 901.2n 0 901.4n {vdd} 920.2n {vdd} 920.4n 0 941.2n 0 941.4n {vdd} 960.2n {vdd} 960.4n 0)
 VHIGHW1 highw1_source 0 PWL(0n 0 261.2n 0 261.4n {vdd} 280.2n {vdd} 280.4n 0)
 VHIGHW2 highw2_source 0 PWL(0n 0 381.2n 0 381.4n {vdd} 400.2n {vdd} 400.4n 0)
-VHIGHW3 highw3_source 0 PWL(0n 0 341.2n 0 341.4n {vdd} 360.2n {vdd} 360.4n 0)
+VHIGHW3 highw3_source 0 PWL(0n 0 341.2n 0 341.4n {vdd} 360.2n {vdd} 360.4n 0 841.2n 0 841.4n {vdd} 860.2n {vdd} 860.4n 0)
 VLOW0 low0_source 0 PWL(0n 0 180.7n 0 180.9n {vdd} 260.7n {vdd} 260.9n 0 300.7n 0 300.9n {vdd} 340.7n {vdd} 340.9n 0)
 VLOW1 low1_source 0 PWL(0n 0 260.7n 0 260.9n {vdd} 300.7n {vdd} 300.9n 0)
 VLOW2 low2_source 0 PWL(0n 0 380.7n 0 380.9n {vdd} 900.7n {vdd} 900.9n 0)
@@ -191,7 +193,7 @@ VRBL rbl_source 0 {vdd}
 RRBL rbl_source RBL 100
 
 .options method=gear
-.save v(VPP) v(xvpp.ref) i(VIDD_VPP) v(WWL0) v(WWL1) v(WWL2) v(WWL3) v(WWL4) v(WWL5) v(WWL6) v(WWL7) v(WWL8) v(WWL9) v(WWL10) v(WWL11) v(WWL12) v(WWL13) v(WWL14) v(WWL15)
+.save v(VPP) v(xvpp.ref) v(xvpp.ready) v(VDD) i(VIDD_VPP) v(WWL0) v(WWL1) v(WWL2) v(WWL3) v(WWL4) v(WWL5) v(WWL6) v(WWL7) v(WWL8) v(WWL9) v(WWL10) v(WWL11) v(WWL12) v(WWL13) v(WWL14) v(WWL15)
 
 .control
 set num_threads=1
@@ -211,6 +213,13 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 echo "wwl_peak_v = $&wwl_peak_v"
+
+* boost delay after AWAKE, and the write in the cycle that leaves standby
+let half = v(VDD)[length(time) - 1] / 2
+meas tran ready_at when v(xvpp.ready)=$&half rise=1 from=821n
+let ready_ns = (ready_at - 821e-9) * 1e9
+echo "ready_ns = $&ready_ns"
+meas tran wake_write_peak_v max v(VPP) from=841n to=865n
 
 * write pulses, 4 ns after CLK until CLK falls
 let vpp_min_v = 10

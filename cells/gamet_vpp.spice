@@ -114,7 +114,19 @@ XNKE   SK     AWAKE  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 a
 
 * enables
 XIAW    AWAKE   AWAKE_B VDD VSS gamet_vpp_inv
-XIW1    WRITE   WRITE_B VDD VSS gamet_vpp_inv
+XIW1    WRITE   READY   WRITE_B VDD VSS gamet_vpp_nand2
+
+* boost held off for about 50 ns after AWAKE rises
+* The bandgap overshoots to about 1.7 V while it starts, and a write boosted
+* against it lifts VPP to 2.7 V at tt. A write in the cycle that leaves
+* standby therefore runs unboosted, with WWL at VDD. The delay ends well
+* before the first write that the wake-up time allows, 100 ns after AWAKE.
+XRRD    AWAKE   RDS     VSS     sky130_fd_pr__res_high_po w=0.35 l=200
+XCRD    RDS     VSS     sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* fast reset, so that a short standby restarts the delay
+XNRD    RDS     AWAKE_B VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIRD1   RDS     RDY_B   VDD VSS gamet_vpp_inv
+XIRD2   RDY_B   READY   VDD VSS gamet_vpp_inv
 XIW2    WRITE_B ON      VDD VSS gamet_vpp_inv wn=0.84 wp=1.68
 XIW3    ON      ON_B    VDD VSS gamet_vpp_inv
 XSD1    ON      SD1     VDD VSS gamet_vpp_inv
