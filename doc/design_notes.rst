@@ -534,11 +534,60 @@ whole macro at every corner, and a largest gate-oxide voltage of 2.091 V.
 The start-up at ss, 77.1 ns against its 80 ns row, has little margin. The
 vpp_sweep bench at fs, 0 C and 1.62 V gave a written SN, 10 ns after WWL
 falls, of 0.990, 1.032, 1.074, 1.117 and 1.159 V at a VPP of 1.80, 1.85,
-1.90, 1.95 and 2.00 V, so the 1.90 V floor writes 1.07 V there. The sweep
-was not run at ss. With the maximum step halved, the vpp bench moved its
+1.90, 1.95 and 2.00 V, so the 1.90 V floor writes 1.07 V there. At ss,
+0 C and 1.62 V the same sweep (``signoff sim signoff/gamet.toml vpp_sweep
+--corner ss --samples 0`` on commit f5c694a, schematic cell) gave 1.007,
+1.050, 1.092, 1.135 and 1.177 V at the same levels, so fs is the corner
+that sets the floor, and 1.90 V writes at least 1.07 V at both. With the maximum step halved, the vpp bench moved its
 peaks by under 1% at ss and ff (2.078 to 2.060 V and 2.081 to 2.073 V),
 in runs made before the generator was placed on the current decoder.
 The vpp bench was not run at the crossings.
+
+4.7 Boosted write in the cycle that leaves standby
+--------------------------------------------------
+
+The vpp bench's waveforms at tt (commit f5c694a) show the bandgap overshoot
+to 1.72 V about 15 ns after AWAKE rises and settle to 1.21 V within 35 ns.
+The regulator aims VPP at a fixed multiple of that reference, so a write
+during the overshoot is boosted too far. AWAKE rises when CLK falls in the
+cycle that clears STBY, 20 ns before that cycle's write would start.
+Copies of the vpp bench with AWAKE moved up to the first write gave these
+peaks of VPP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Write start after AWAKE
+     - tt
+     - ss
+   * - 0 ns
+     - 2.742 V
+     - 2.078 V
+   * - 10 ns
+     - 2.652 V
+     - 2.298 V
+   * - 20 ns
+     - 2.514 V
+     - 2.078 V
+   * - 40 ns
+     - 2.076 V
+     - 2.078 V
+
+The wake-up time keeps reads and writes out of that cycle, but a single
+slip in the CPU's standby exit would then put 2.7 V on the cells' gate
+oxide. The generator now holds the boost off until an RC delay from AWAKE
+(a 200 um res_high_po and a 13 x 13 um MIM capacitor, reset at once in
+standby) has run out, so a write in the wake cycle runs with WWL at VDD.
+The vpp bench writes row 14 20 ns after its second AWAKE rise, and the
+whole-run peaks include that write. On commit fa1b73b the delay was 48.0,
+61.1, 37.5, 43.3 and 57.0 ns at tt, ss, ff, sf and fs, and 58.2, 39.6,
+64.3 and 36.1 ns at the four crossings, against 100 ns from AWAKE to the
+first write that the wake-up time allows. The write in the wake cycle
+peaked at 1.81, 1.63, 2.04, 1.62 and 1.62 V at the five corners. The
+highest, 2.127 V, came at ss devices with low passives, 1.62 V and 0 C,
+where the delay is shortest and the bandgap slow, 23 mV under the 2.15 V
+limit. Every vpp row still met at every corner and crossing.
 
 5. Macro
 ========
@@ -1207,6 +1256,84 @@ its row.
      - 0.81 ns, 0
      - -53.9 mV
 
+7.2 Whole macro, VPP generator and standby
+------------------------------------------
+
+``make crossings`` was rerun on commit f5c694a, whose circuits are those of
+the CI run of note 1.10, with the march and the vpp and standby benches
+added to the list. The march and vpp runs were repeated on commit fa1b73b,
+after the boost delay of note 4.7. The column, sense_range, offset and
+standby figures below are from f5c694a, and standby was not rerun with the
+delay. Every row met at every crossing. The table below gives the
+schematic figures of one die each (the column's are extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - ff_rc_high
+     - ss_rc_low
+   * - march errors of 64
+     - 0
+     - 0
+     - 0
+     - 0
+   * - march VPP, WWL, oxide peak (V)
+     - 2.090, 2.096, 2.095
+     - 2.073, 2.074, 2.075
+     - 2.098, 2.109, 2.108
+     - 2.085, 2.086, 2.087
+   * - column margin, access, offset
+     - 888 mV, 4.80 ns, -77.8 mV
+     - 725 mV, 5.43 ns, -58.3 mV
+     - 849 mV, 3.78 ns, -116.4 mV
+     - 740 mV, 7.68 ns, -44.5 mV
+   * - sense_range slowest decision, wrong
+     - 0.51 ns, 0
+     - 0.60 ns, 0
+     - 0.41 ns, 0
+     - 0.81 ns, 0
+   * - offset bench (mV)
+     - -58.9
+     - -55.4
+     - -66.8
+     - -53.9
+   * - standby current (uA)
+     - 0.067
+     - 1.51
+     - 3.53
+     - 0.023
+   * - VPP peak, WWL peak, floor (V)
+     - 2.099, 2.102, 2.040
+     - 2.065, 2.067, 1.956
+     - 2.100, 2.096, 2.044
+     - 2.127, 2.118, 2.011
+   * - VPP overshoot (mV), start-up and wake-up (ns)
+     - 31.3, 40.6, 42.7
+     - 23.2, 43.6, 29.6
+     - 0.60, 56.3, 57.9
+     - 40.7, 54.7, 43.5
+   * - boost delay (ns), wake-cycle write peak (V)
+     - 58.2, 1.99
+     - 39.6, 1.62
+     - 64.3, 1.99
+     - 36.1, 2.127
+   * - VPP generator current awake, in standby (uA)
+     - 4.16, 0.019
+     - 6.29, 0.106
+     - 5.03, 0.207
+     - 5.40, 0.016
+
+The highest VPP, 2.127 V, is the write in the wake cycle at ss devices with
+low passives (note 4.7). The highest WWL peak of the march, 2.109 V, comes
+at ff devices with high passives and 1.98 V. The lowest floor, 1.956 V at
+ff devices, 1.62 V and 70 C, is 56 mV over its 1.90 V row. Signoff first
+took the 0.43 mV overshoot at ff devices with high passives for a figure
+printed in the wrong unit, so the vpp bench lists it as printed.
+
 8. Step halving
 ===============
 
@@ -1309,5 +1436,4 @@ the script cuts the configuration at its first [[fault]] table and the vpp
 entries stand after it, so vpp was not compared. Both are faults of
 benches/step_check.py, which was not mended after the CI run.
 
-``make crossings`` was not rerun after these changes, so the crossing
-records of section 7 stand for the earlier netlist only.
+``make crossings`` was rerun after them (note 7.2).

@@ -181,7 +181,9 @@ not in the macro yet.
        capacitive divider and an error amplifier on the bootstrap
        capacitor's bottom plate, so it acts on the boost itself. The march
        prints the VPP and WWL peaks over the whole run and the largest
-       gate-oxide voltage of the cells.
+       gate-oxide voltage of the cells. The boost waits about 50 ns after
+       AWAKE, because a write against the bandgap's start-up overshoot
+       reached 2.74 V at tt (design notes, note 4.7).
      - vpp bench rows ``vpp_peak``, ``wwl_peak``, ``vpp_floor``,
        ``vpp_overshoot``, ``vpp_startup`` and ``vpp_wake`` at every corner;
        march figures ``vpp_peak_v``, ``wwl_peak_v``, ``oxide_max_v``

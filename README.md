@@ -96,7 +96,10 @@ The march prints the figures below over the whole macro, from the same run.
 The VPP generator's reference is a bandgap near 1.2 V. While awake it
 draws 4.1 to 6.5 uA (4.9 uA at tt, 0.35 pJ of the read cycle), 0.02 to
 0.17 uA in standby, and it is within 1% of its level 35 to 52 ns after
-AWAKE rises (vpp bench).
+AWAKE rises (vpp bench). The boost stays off for 37 to 61 ns after AWAKE
+rises, so a write in the cycle that clears STBY runs unboosted instead of
+against the bandgap's start-up overshoot. Reads and writes must still wait
+for the wake-up time of two cycles.
 
 The read energy of 5.82 pJ at tt divides into the decoder (1.23 pJ), the
 reference (1.05 pJ), the write drivers (0.02 pJ), the VPP generator
