@@ -195,6 +195,14 @@ resolved at a 1 ns cap even with gear, so every deck that senses keeps the
 With these changes the whole CI run on a fresh clone of commit 5291b42 took
 25.4 minutes (183 CPU-minutes) on 8 cores, with 500 to 513 CPU-seconds for
 the march at each corner and about 396 for each die of the read bench.
+The CI run of commit 1f71b42, with the boost delay of note 4.7, took
+33.6 minutes and 213 CPU-minutes of benches, with 607 to 620 CPU-seconds
+for the march and about 537 for each read die. A step-halving run of the
+march at tt shared the machine for its first 23 minutes. Every macro bench
+took about 30% more CPU time than in the earlier run. The boost delay adds
+five devices to a netlist of thousands, so the rise is more likely the
+shared machine's, but the run was not repeated on a quiet machine. It is
+within 35 minutes, with little to spare.
 
 2. Reference
 ============
@@ -1423,17 +1431,62 @@ the CI run of note 1.10. It gave the comparisons below.
      - 2.78% (balance), missed
 
 The read bench's balance moved by 2.78% (0.03 LSB) with its step halved,
-over the 2% of the check, and stays a listed miss: the balance is the
-difference of two margins near 0.9 V, so 0.03 LSB is 1.7 mV between them,
-and the halved run puts it that much closer to its 2 LSB limit.
+over the 2% of the check, and stays a listed miss. The balance is the
+difference of two margins near 0.9 V, so 0.03 LSB is 1.7 mV between them.
+The same deck with a quarter of the step (0.125 ns, run by hand from the
+halved run's folder on commit f5c694a) gave a balance of 1.1041 LSB, a
+margin of 813.73 mV and an access of 5.096 ns. The balance thus rises by
+0.030 and then 0.017 LSB as the step halves, which points to a converged
+value near 1.13 LSB at tt, about 0.07 LSB above the figure at the
+configured step. CI's balance figures therefore read low by about that
+much, against a limit of 2 LSB. The margin and the access stay within
+0.02% and 0.08%. The waveforms of that run for cycles 49 to 52 (SAE, RWL0,
+RWL1, PRE_B, REF, MUXOUT and DOUT of groups 0 and 1) were plotted and
+read. Each sense instant falls on a MUXOUT that has stopped moving, a
+stored 1 pulls MUXOUT to about -0.1 V before SAE rises, and REF stays
+between 0.860 and 0.924 V with the ripple on it.
 
-Two of the runs are listed misses of the target itself, outside CI. For
-retention the compare step looked for a folder named after the corner
-alone, while a run with conditions has its conditions in the folder name,
-so the target printed no comparison and the figures above were read from
-the two logs. For vpp the halved configuration had no vpp bench, because
-the script cuts the configuration at its first [[fault]] table and the vpp
-entries stand after it, so vpp was not compared. Both are faults of
-benches/step_check.py, which was not mended after the CI run.
+Two faults of benches/step_check.py left retention and vpp out of the run
+on 4690cd2. The compare step looked for a folder named after the corner
+alone, while a run with conditions has them in its folder name, and the
+halved configuration was cut at its first [[fault]] table, which dropped
+the vpp entries after it. A third fault was found in this rerun. Lines
+printed by a measure (``vpp_peak_v = 2.0759 at= 920 ns``) were not read
+as figures. All three are mended, with tests, and ``make step-check`` was
+rerun on commit f5c694a, whose circuits are those of the CI run. Every
+figure of the table above came out the same to the digits shown,
+retention was compared by the target (0.00%), and vpp at tt gave the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 55 25
+
+   * - Run
+     - Figures, as configured and halved
+     - Largest move
+   * - vpp at tt
+     - VPP peak 2.0759, 2.0760 V; WWL peak 2.0731, 2.0746 V; floor
+       2.0375, 2.0373 V; start-up 47.68, 47.70 ns; wake-up 35.05,
+       35.05 ns; current 4.932, 4.932 uA; overshoot 13.44, 12.61 mV
+     - 6.18% (overshoot), missed
+
+The overshoot is the peak of VPP in a write pulse less its level at the
+pulse's end, so it rests on a peak about a nanosecond wide. At a quarter of
+the configured step (12.5 ps, by hand) it was 12.33 mV, so it converges
+near 12.2 mV, against a row of 60 mV, and stays a listed miss of the check.
+
+After the boost delay of note 4.7, the vpp bench at tt was halved once more
+on commit fa1b73b. Its VPP peak moved from 2.0764 to 2.0761 V, the WWL peak
+from 2.0764 to 2.0784 V, the boost delay from 48.00 to 48.00 ns, the
+wake-cycle write from 1.8053 to 1.8060 V and the start-up and wake-up by
+0.02%. The overshoot moved from 13.54 to 12.88 mV (4.90%), again a listed
+miss. The march at tt, halved on the same commit, read all 64 words both
+times, and its VPP peak moved from 2.0834 to 2.0839 V, its WWL peak from
+2.0884 to 2.0873 V and its largest oxide voltage from 2.0877 to 2.0869 V,
+0.34% at most (VPP in the write pulses). The march at ff, address, column,
+energy, offset, read, retention, sense_range and standby were not halved
+again after the boost delay. The change lies in the VPP generator alone,
+which the column, offset and sense_range benches do not hold.
 
 ``make crossings`` was rerun after them (note 7.2).

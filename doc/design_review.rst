@@ -240,9 +240,10 @@ not in the macro yet.
      - high
      - The regulated VPP generator holds VPP inside its window, and the
        vpp_sweep bench gives the written SN after WWL falls against VPP.
-       The floor of the vpp_floor row (1.90 V) was not yet tied to that
-       sweep at ss and fs in this cut.
-     - vpp_floor row; march and read rows at ss and fs
+       At ss and fs, 0 C and 1.62 V, a VPP of 1.90 V writes 1.092 and
+       1.074 V, which sets the floor of the vpp_floor row at 1.90 V.
+     - vpp_sweep at ss and fs (design notes, note 4.6); vpp_floor row;
+       march and read rows at ss and fs
    * - R20
      - With column 4g+1 reduced to a load, the trim's search B and final
        check read 0000 at every code and the fail flag rises on every die.

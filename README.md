@@ -42,23 +42,27 @@ drives DOUT[g], and CS selects column 4g+CS in every group.
 
 The table below gives every locked row at every corner, as the benches
 printed it in the whole `signoff run` of `.ci/run` on a fresh clone of
-commit 5291b42 (8 cores). Read rows hold three fixed-seed dies at each
+commit 1f71b42 (8 cores). Read rows hold three fixed-seed dies at each
 corner, the offset row 30. The margin and access rows run on the extracted
 drawn column (column 4g of every group) with the other 15 columns as
 schematics with estimated wire loads. Every other row is from the
 schematic, with the drawn column extracted wherever the bench places it.
+Signoff's own table prints "met on the schematic" for the rows of the
+macro's configuration, which is of kind models. The cells file of each of
+their runs holds the extracted gamet_column (592 parasitic capacitors in
+the read run of tt, die 1).
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
 | march_typical, march (errors of 64 words) | 0 | 0 | 0 | 0 | 0 | 0 | march bench, extracted column |
-| read_margin, worst die (mV) | at least 60 | 806 | 739 | 833 | 717 | 732 | read bench, extracted column |
-| read_access, worst die (ns) | at most 10 | 5.14 | 7.89 | 3.82 | 6.80 | 6.43 | read bench, extracted column |
-| trim_balance, worst die (LSB) | at most 2 | 1.05 | 1.13 | 0.96 | 1.03 | 1.04 | read bench, column 4g extracted, 4g+1 schematic |
+| read_margin, worst die (mV) | at least 60 | 801 | 738 | 834 | 717 | 732 | read bench, extracted column |
+| read_access, worst die (ns) | at most 10 | 5.13 | 7.86 | 3.81 | 6.78 | 6.40 | read bench, extracted column |
+| trim_balance, worst die (LSB) | at most 2 | 1.08 | 1.15 | 1.00 | 1.05 | 1.07 | read bench, column 4g extracted, 4g+1 schematic |
 | sense_offset, sigma of 30 (mV) | at most 8 | 3.96 | 3.51 | 5.50 | 3.86 | 3.64 | offset bench, schematic |
 | retention, errors at 10 us | 0 | | | 0 (1.62 V, 70 C) | | | retention bench |
-| read_energy (pJ) | at most 6 | 5.82 | | | | | energy bench, extracted column |
+| read_energy (pJ) | at most 6 | 5.83 | | | | | energy bench, extracted column |
 | retention_100us, stretch | 0 | | | 0 (1.62 V, 70 C) | | | retention bench |
-| standby_current, stretch (uA) | at most 5 | | | 3.48 | | | standby bench |
+| standby_current, stretch (uA) | at most 5 | | | 3.50 | | | standby bench |
 
 Every locked row is met. The model access, the trim logic's bench and flow,
 and every part not yet built stand in signoff/pending.
@@ -77,59 +81,65 @@ The project's own rows, from the same run, are below.
 | sense_range, slowest decision over codes 0 to 15 and both data (ns) | at most 4 | 0.55 | 0.81 | 0.41 | 0.72 | 0.67 | sense_range bench, schematic |
 | sense_range_errors | 0 | 0 | 0 | 0 | 0 | 0 | sense_range bench, schematic |
 | address (errors of 20 words) | 0 | 0 | | | | | address bench, extracted column |
-| vpp_peak (V) | at most 2.15 | 2.076 | 2.078 | 2.081 | 2.048 | 2.080 | vpp bench, schematic |
-| wwl_peak (V) | at most 2.15 | 2.073 | 2.086 | 2.075 | 2.057 | 2.085 | vpp bench, schematic |
-| vpp_floor (V) | at least 1.90 | 2.038 | 1.948 | 2.047 | 1.950 | 1.938 | vpp bench, schematic |
-| vpp_overshoot (mV) | at most 60 | 13.4 | 13.3 | 4.8 | 13.3 | 22.3 | vpp bench, schematic |
-| vpp_startup (ns) | at most 80 | 47.7 | 77.1 | 40.0 | 58.2 | 58.2 | vpp bench, schematic |
-| vpp_wake (ns) | at most 80 | 35.1 | 45.2 | 40.1 | 51.6 | 37.0 | vpp bench, schematic |
+| vpp_peak (V) | at most 2.15 | 2.076 | 2.078 | 2.081 | 2.050 | 2.082 | vpp bench, schematic |
+| wwl_peak (V) | at most 2.15 | 2.076 | 2.085 | 2.075 | 2.060 | 2.089 | vpp bench, schematic |
+| vpp_floor (V) | at least 1.90 | 2.037 | 1.943 | 2.047 | 1.954 | 1.940 | vpp bench, schematic |
+| vpp_overshoot (mV) | at most 60 | 13.5 | 13.7 | 4.7 | 13.3 | 22.9 | vpp bench, schematic |
+| vpp_startup (ns) | at most 80 | 47.7 | 77.1 | 40.1 | 58.2 | 58.2 | vpp bench, schematic |
+| vpp_wake (ns) | at most 80 | 35.0 | 45.2 | 39.3 | 51.7 | 37.0 | vpp bench, schematic |
 
-The march prints the figures below over the whole macro, from the same run.
+The march prints the figures below over the whole macro, and the vpp bench
+the last two, from the same run.
 
 | Figure | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|
-| VPP peak over the whole run (V) | 2.078 | 2.066 | 2.078 | 2.053 | 2.089 | march bench |
-| WWL peak over the whole run (V) | 2.086 | 2.066 | 2.090 | 2.054 | 2.090 | march bench |
-| Largest gate-oxide voltage of the cells (V) | 2.085 | 2.065 | 2.089 | 2.054 | 2.091 | march bench, columns 1 and 2 of group 0 |
-| Lowest VPP inside the write pulses (V) | 2.035 | 2.009 | 2.042 | 2.013 | 2.035 | march bench |
+| VPP peak over the whole run (V) | 2.083 | 2.068 | 2.082 | 2.052 | 2.088 | march bench |
+| WWL peak over the whole run (V) | 2.088 | 2.069 | 2.093 | 2.053 | 2.089 | march bench |
+| Largest gate-oxide voltage of the cells (V) | 2.088 | 2.069 | 2.092 | 2.053 | 2.089 | march bench, columns 1 and 2 of group 0 |
+| Lowest VPP inside the write pulses (V) | 2.034 | 2.009 | 2.041 | 2.012 | 2.034 | march bench |
+| Boost delay after AWAKE (ns) | 48.0 | 61.1 | 37.5 | 43.3 | 57.0 | vpp bench |
+| VPP peak of a write in the wake cycle (V) | 1.81 | 1.63 | 2.04 | 1.62 | 1.62 | vpp bench |
 
 The VPP generator's reference is a bandgap near 1.2 V. While awake it
 draws 4.1 to 6.5 uA (4.9 uA at tt, 0.35 pJ of the read cycle), 0.02 to
-0.17 uA in standby, and it is within 1% of its level 35 to 52 ns after
+0.19 uA in standby, and it is within 1% of its level 35 to 52 ns after
 AWAKE rises (vpp bench). The boost stays off for 37 to 61 ns after AWAKE
-rises, so a write in the cycle that clears STBY runs unboosted instead of
-against the bandgap's start-up overshoot. Reads and writes must still wait
+rises, so a write in the cycle that clears STBY runs unboosted and never
+meets the bandgap's start-up overshoot. Reads and writes must still wait
 for the wake-up time of two cycles.
 
-The read energy of 5.82 pJ at tt divides into the decoder (1.23 pJ), the
+The read energy of 5.83 pJ at tt divides into the decoder (1.25 pJ), the
 reference (1.05 pJ), the write drivers (0.02 pJ), the VPP generator
 (0.35 pJ) and the columns with their sense amplifiers (3.17 pJ), from the
-supply pins of the same transient. The standby current at ff divides into
+supply pins of the same transient. The standby current of 3.50 uA at ff divides into
 the decoder (1.13 uA), the write drivers (0.83 uA), the VPP generator
-(0.17 uA), the reference (0.01 uA) and the columns (1.34 uA).
+(0.19 uA), the reference (0.01 uA) and the columns (1.34 uA).
 
 | Consumer | Plan budget (pJ) | Measured (pJ) |
 |---|---|---|
-| Row decoder, SAE chain, column decode, CLK | 0.60 | 1.23 |
+| Row decoder, SAE chain, column decode, CLK | 0.60 | 1.25 |
 | Reference string | 2.03 | 1.05 |
 | Columns: bit lines, RWL loads, precharge, sense amplifiers | 1.78 | 3.17 |
 | Write drivers and DIN clock gate | | 0.02 |
 | VPP generator | | 0.35 |
-| Total | 4.41, limit 6 | 5.82 |
+| Total | 4.41, limit 6 | 5.83 |
 
 The CPU time of one run is given below, as the benches printed it in that
 CI run with all eight cores busy.
 
 | Bench | CPU time of one run |
 |---|---|
-| march, whole macro, one corner | 500 to 513 CPU-seconds |
-| read, one die | about 396 CPU-seconds on average |
-| address, tt | 217 CPU-seconds |
-| vpp, one corner | 102 to 110 CPU-seconds |
-| energy, retention, standby | 81, 203 and 46 CPU-seconds |
+| march, whole macro, one corner | 607 to 620 CPU-seconds |
+| read, one die | about 537 CPU-seconds on average |
+| address, tt | 289 CPU-seconds |
+| vpp, one corner | about 168 CPU-seconds on average |
+| energy, retention, standby | 130, 278 and 78 CPU-seconds |
 
-The whole CI run took 25.4 minutes (183 CPU-minutes) on 8 cores, within
-the 35 minutes of the plan (design notes, note 1.10).
+The whole CI run took 33.6 minutes on 8 cores (213 CPU-minutes of
+benches), within the 35 minutes of the plan. A step-halving run of the
+march at tt shared the machine for its first 23 minutes, and every macro
+bench took about 30% more CPU time than in the run of commit 5291b42, which
+took 25.4 minutes (design notes, note 1.10).
 
 ## 3. Blocks
 
