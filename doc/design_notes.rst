@@ -1442,9 +1442,9 @@ configured step. CI's balance figures therefore read low by about that
 much, against a limit of 2 LSB. The margin and the access stay within
 0.02% and 0.08%. The waveforms of that run for cycles 49 to 52 (SAE, RWL0,
 RWL1, PRE_B, REF, MUXOUT and DOUT of groups 0 and 1) were plotted and
-read. Each sense instant falls on a MUXOUT that has stopped moving, a
-stored 1 pulls MUXOUT to about -0.1 V before SAE rises, and REF stays
-between 0.860 and 0.924 V with the ripple on it.
+read. At each sense instant MUXOUT has moved by under 1 mV in the
+nanosecond before it, a stored 1 has pulled MUXOUT to within 1 mV of 0 V,
+and REF stays between 0.860 and 0.924 V with the ripple on it.
 
 Two faults of benches/step_check.py left retention and vpp out of the run
 on 4690cd2. The compare step looked for a folder named after the corner
