@@ -72,7 +72,7 @@ STEP_DIR  := build/steps
 step-check: $(STEP_RUNS:%=$(STEP_DIR)/%.txt)
 	@cat $^ | grep -h "^step_misses\|MOVED" ; echo "step-check: reports in $(STEP_DIR)"
 
-$(STEP_DIR)/gamet.toml $(STEP_DIR)/column.toml: $(CONFIG) $(COLUMN) benches/step_check.py $(wildcard benches/*.sp)
+$(STEP_DIR)/gamet.toml $(STEP_DIR)/column.toml &: $(CONFIG) $(COLUMN) benches/step_check.py $(wildcard benches/*.sp)
 	$(PYTHON) benches/step_check.py write $(CONFIG) $(STEP_DIR)
 	$(PYTHON) benches/step_check.py write $(COLUMN) $(STEP_DIR)
 

@@ -34,27 +34,29 @@ module gamet_trim (
   logic [3:0] found;
   logic [3:0] trial;
 
-  // trial code of this step
+  // trial code of a step
   // Search A looks for the highest passing code of the 0 word. Search B runs
   // the same MSB-first search on the inverted code, so it finds the lowest
   // passing code of the 1 word.
+  function automatic logic [3:0] trial_code(input logic       one,
+                                            input logic [3:0] found_bits,
+                                            input logic [1:0] bit_under_test);
+    logic [3:0] code;
+    code       = found_bits | (4'b0001 << bit_under_test);
+    trial_code = one ? ~code : code;
+  endfunction
+
   logic [3:0] candidate;
   assign candidate = found | (4'b0001 << bit_index);
-  assign trial     = search_one ? ~candidate : candidate;
+  assign trial     = trial_code(search_one, found, bit_index);
 
   // word under test reads correctly
   logic word_ok;
   assign word_ok = search_one ? (dout == 4'b1111) : (dout == 4'b0000);
 
-  // next trial code
+  // found bits after this step
   logic [3:0] next_found;
-  logic [3:0] next_candidate;
-  assign next_found     = word_ok ? candidate : found;
-  assign next_candidate = next_found | (4'b0001 << (bit_index - 2'd1));
-
-  // first trial of search B: nothing found yet, bit 3 under test, inverted
-  logic [3:0] first_one_trial;
-  assign first_one_trial = ~(4'd0 | (4'b0001 << 2'd3));
+  assign next_found = word_ok ? candidate : found;
 
   // final code, ceil of the mean
   logic [3:0] last_one;
@@ -115,14 +117,14 @@ module gamet_trim (
 
           if (bit_index != 2'd0) begin
             bit_index <= bit_index - 2'd1;
-            trim      <= search_one ? ~next_candidate : next_candidate;
+            trim      <= trial_code(search_one, next_found, bit_index - 2'd1);
             state     <= READ;
           end else if (!search_one) begin
             high_zero  <= next_found;
             search_one <= 1'b1;
             bit_index  <= 2'd3;
             found      <= 4'd0;
-            trim       <= first_one_trial;
+            trim       <= trial_code(1'b1, 4'd0, 2'd3);
             state      <= READ;
           end else begin
             low_one <= last_one;

@@ -140,9 +140,13 @@ def test_read_cycles_match_the_sequencer(tmp_path):
 
 
 def test_read_cycles_include():
-    text = stimulus.read_cycles_include()
-    assert ".csparam offset_cycle=16" in text
-    assert ".csparam zero_cycle=45" in text
-    assert ".csparam one_cycle=46" in text
-    assert ".csparam ripple_first=50" in text
-    assert ".csparam ripple_last=65" in text
+    lines = stimulus.read_cycles_include().splitlines()
+    assert lines[0].startswith("*")
+    assert all(line.startswith(".csparam ") for line in lines[1:])
+    numbers = dict(line.split()[1].split("=") for line in lines[1:])
+    assert numbers == {
+        "offset_cycle": str(stimulus.READ_OFFSET_CYCLE),
+        "zero_cycle": str(stimulus.READ_ZERO_CYCLE),
+        "one_cycle": str(stimulus.READ_ONE_CYCLE),
+        "ripple_first": str(stimulus.RIPPLE_FIRST_CYCLE),
+        "ripple_last": str(stimulus.RIPPLE_FIRST_CYCLE + stimulus.RIPPLE_READS - 1)}

@@ -8,7 +8,7 @@ at 0 to 70 C. The read reference is a trimmed resistor string, and the main
 figure of the macro is its read margin while supply ripple is on VDD.
 
 The write word line runs from VPP, a node that is bootstrapped above VDD at
-each write and clamped near 2.05 V whatever the supply, so the stored 1
+each write and regulated near 2.05 V whatever the supply, so the stored 1
 starts above the gated diode's threshold and the diode lifts it further when
 the read word line rises. The read bit line is sensed near full swing against
 a reference at mid rail. Column 4g of each group is drawn in Magic from the
@@ -25,7 +25,7 @@ drives DOUT[g], and CS selects column 4g+CS in every group.
               |                                     |
    +----------v-----------+  WEN ----------> gamet_write_driver x16
    | gamet_row_decoder    |                        | WBL[15:0]
-   |  input registers,    |  WWL[15:0] RWL[15:0]   |
+   |  input latches,      |  WWL[15:0] RWL[15:0]   |
    |  predecode, RWL and  |======+=================+====================+
    |  VPP WWL drivers,    |      | column 4g: gamet_column (drawn)      |
    |  PRE_B, SAE, SEL     |      | columns 4g+1..4g+3: gamet_bitline    |
@@ -156,7 +156,7 @@ netlists in macro/. The table lists the leaf blocks and their ports.
 | gamet_write_driver | DIN CLK WEN WBL VDD VSS | DIN register, gate with WEN, inverter output |
 | gamet_reference | TRIM3..0 STBY REF VDD VSS | 32-unit res_high_po string of 125 kohm, 16:1 tap tree, MIM capacitor |
 | gamet_row_decoder | CLK WE RE STBY A3..0 CS1..0 WWL0..15 RWL0..15 PRE_B SAE SEL0..3 SEL_B0..3 WEN WRITE AWAKE VPP VDD VSS | input latches open while CLK is low, 2+2 predecode, RWL drivers, VPP level-shifted WWL drivers, SAE chain, column decode |
-| gamet_vpp | WRITE AWAKE VPP VDD VSS | VPP bootstrap with its MIM capacitor and level-shifted precharge switch, regulated against a bandgap reference through a capacitive divider and an error amplifier on the bottom plate |
+| gamet_vpp | WRITE AWAKE VPP VDD VSS | VPP bootstrap with its MIM capacitor and level-shifted precharge switch, regulated against a bandgap reference through a capacitive divider and an error amplifier on the bottom plate, boost held off for a delay after AWAKE |
 | gamet_input_flop | D CLK Q VDD VSS | rising-edge input register |
 | gamet_clock_gate | CLK EN GCLK VDD VSS | clock of the 16 DIN registers, WE held in a latch open while CLK is low |
 
