@@ -196,13 +196,18 @@ With these changes the whole CI run on a fresh clone of commit 5291b42 took
 25.4 minutes (183 CPU-minutes) on 8 cores, with 500 to 513 CPU-seconds for
 the march at each corner and about 396 for each die of the read bench.
 The CI run of commit 1f71b42, with the boost delay of note 4.7, took
-33.6 minutes and 213 CPU-minutes of benches, with 607 to 620 CPU-seconds
-for the march and about 537 for each read die. A step-halving run of the
-march at tt shared the machine for its first 23 minutes. Every macro bench
-took about 30% more CPU time than in the earlier run. The boost delay adds
-five devices to a netlist of thousands, so the rise is more likely the
-shared machine's, but the run was not repeated on a quiet machine. It is
-within 35 minutes, with little to spare.
+33.6 minutes while a step-halving run of the march shared the machine for
+its first 23 minutes. The run of commit ab54f49 (the same circuits and
+benches, and a trim controller that is cycle-exact with it in Icarus) had
+the machine to itself and took 34.5 minutes, 223 CPU-minutes of benches,
+with 564 to 583 CPU-seconds for the march at each corner and about 560 for
+each read die. Benches whose circuits did not change since 5291b42 took 45
+to 50% more CPU time than in that run (sense_range 29 and 42 CPU-seconds
+over its five corners, the column bench 25 and 37 per die), so most of the
+rise is the machine's. The vpp bench doubled (524 to 1124 CPU-seconds over
+five corners), more than that, with its added write and delay. The run is
+inside 35 minutes with little to spare, and the next additions to CI need
+the time taken back.
 
 2. Reference
 ============

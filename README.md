@@ -42,7 +42,7 @@ drives DOUT[g], and CS selects column 4g+CS in every group.
 
 The table below gives every locked row at every corner, as the benches
 printed it in the whole `signoff run` of `.ci/run` on a fresh clone of
-commit 1f71b42 (8 cores). Read rows hold three fixed-seed dies at each
+commit ab54f49 (8 cores). Read rows hold three fixed-seed dies at each
 corner, the offset row 30. The margin and access rows run on the extracted
 drawn column (column 4g of every group) with the other 15 columns as
 schematics with estimated wire loads. Every other row is from the
@@ -129,17 +129,19 @@ CI run with all eight cores busy.
 
 | Bench | CPU time of one run |
 |---|---|
-| march, whole macro, one corner | 607 to 620 CPU-seconds |
-| read, one die | about 537 CPU-seconds on average |
-| address, tt | 289 CPU-seconds |
-| vpp, one corner | about 168 CPU-seconds on average |
-| energy, retention, standby | 130, 278 and 78 CPU-seconds |
+| march, whole macro, one corner | 564 to 583 CPU-seconds |
+| read, one die | 508 to 606 CPU-seconds, 560 on average |
+| address, tt | 369 CPU-seconds |
+| vpp, one corner | 208 to 238 CPU-seconds |
+| energy, retention, standby | 140, 325 and 79 CPU-seconds |
 
-The whole CI run took 33.6 minutes on 8 cores (213 CPU-minutes of
-benches), within the 35 minutes of the plan. A step-halving run of the
-march at tt shared the machine for its first 23 minutes, and every macro
-bench took about 30% more CPU time than in the run of commit 5291b42, which
-took 25.4 minutes (design notes, note 1.10).
+The whole CI run took 34.5 minutes on 8 cores (223 CPU-minutes of
+benches), with nothing else running, inside the 35 minutes of the plan
+with little to spare. The run of commit 5291b42 took 25.4 minutes. Benches
+whose circuits have not changed since then took 45 to 50% more CPU time
+in this run (sense_range 29 to 42 CPU-seconds over five corners, the
+column bench 25 to 37 per die), so most of the rise is the machine's
+(design notes, note 1.10).
 
 ## 3. Blocks
 
