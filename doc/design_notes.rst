@@ -600,7 +600,11 @@ first write that the wake-up time allows. The write in the wake cycle
 peaked at 1.81, 1.63, 2.04, 1.62 and 1.62 V at the five corners. The
 highest, 2.127 V, came at ss devices with low passives, 1.62 V and 0 C,
 where the delay is shortest and the bandgap slow, 23 mV under the 2.15 V
-limit. Every vpp row still met at every corner and crossing.
+limit. Every vpp row still met at every corner and crossing. The
+waveforms of the vpp bench at tt on commit ab54f49, from 810 to 1000 ns,
+were plotted and read. The write in the wake cycle takes WWL14 to 1.82 V
+while VPP stays on VDD, the delay ends 48 ns after AWAKE, and the two
+boosted writes that follow reach 2.076 V with no spike at either edge.
 
 5. Macro
 ========
