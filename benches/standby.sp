@@ -1,4 +1,4 @@
-GAMET standby: supply current in standby with CLK stopped
+GAMET standby: supply current in standby with CLK stopped and running
 * ---------------------------------------------------------------------------
 * standby.sp  standby supply current from a transient
 * ---------------------------------------------------------------------------
@@ -18,23 +18,41 @@ RSUPPLY vdd_source VDD 1
 
 .control
 set num_threads=1
-tran 1n 700n 0 5n
+tran 1n 1180n 0 5n
 
-* average over the last 240 ns of the stopped clock
-meas tran current avg i(VSUPPLY) from=400n to=640n
-let idd_ua = -current * 1e6
-echo "idd_ua = $&idd_ua"
+* CLK stops low from 240 to 660 ns and runs from 660 ns on, STBY high
+* throughout. Each window is averaged over whole cycles, the running one
+* over the ten from 740 to 1140 ns.
+let idd_ua = 0
+foreach index 1 2
+  if $index = 1
+    set window = stopped
+    set from = 400n
+    set to = 640n
+  else
+    set window = running
+    set from = 740n
+    set to = 1140n
+  end
+  meas tran current avg i(VSUPPLY) from=$from to=$to
+  let window_ua = -current * 1e6
+  let idd_ua = max(idd_ua, window_ua)
+  echo "idd_{$window}_ua = $&window_ua"
 
-* share of each supply pin; the columns take the rest
-let blocks_ua = 0
-foreach block dec vpp write ref
-  meas tran pin_current avg @rpin_{$block}[i] from=400n to=640n
-  let pin_ua = pin_current * 1e6
-  let blocks_ua = blocks_ua + pin_ua
-  echo "idd_{$block}_ua = $&pin_ua"
+  * share of each supply pin; the columns take the rest
+  let blocks_ua = 0
+  foreach block dec vpp write ref
+    meas tran pin_current avg @rpin_{$block}[i] from=$from to=$to
+    let pin_ua = pin_current * 1e6
+    let blocks_ua = blocks_ua + pin_ua
+    echo "idd_{$window}_{$block}_ua = $&pin_ua"
+  end
+  let columns_ua = window_ua - blocks_ua
+  echo "idd_{$window}_columns_ua = $&columns_ua"
 end
-let columns_ua = idd_ua - blocks_ua
-echo "idd_columns_ua = $&columns_ua"
+
+* the stretch row takes the higher of the two
+echo "idd_ua = $&idd_ua"
 shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

@@ -167,16 +167,44 @@ def retention():
     return cycles
 
 
+def standby_entry():
+    """A write and a read, each with STBY rising in the cycle after it.
+
+    STBY rises LAUNCH after the edge of the access, so the access must
+    complete. The row is read back after the wake-up time of two cycles.
+    """
+    row = 3
+    din = checkerboard_row(row)
+    cycles = wake(count_standby=1)
+    cycles.append(Cycle(we=1, row=row, din=din, label="write, standby next"))
+    cycles += [Cycle(stby=1, label="standby")] * 2
+    cycles += [Cycle(label="wake")] * 2
+    cycles.append(Cycle(re=1, row=row, column=0, expect=word_of_row(din, 0), label="read back"))
+    cycles.append(Cycle(re=1, row=row, column=1, expect=word_of_row(din, 1),
+                        label="read back, standby next"))
+    cycles += [Cycle(stby=1, label="standby")] * 2
+    cycles += [Cycle(label="wake")] * 2
+    for column in (2, 3):
+        cycles.append(Cycle(re=1, row=row, column=column, expect=word_of_row(din, column),
+                            label="read back"))
+    cycles.append(Cycle(label="idle"))
+    return cycles
+
+
 STANDBY_HOLD = 400e-9
 
 
+STANDBY_RUNNING = 12
+
+
 def standby():
-    """A write, then standby with CLK stopped low."""
+    """A write, then standby with CLK stopped low and then running."""
     cycles = wake(count_standby=1)
     cycles.append(Cycle(we=1, row=0, din=checkerboard_row(0), label="write"))
     cycles.append(Cycle(label="idle"))
     cycles.append(Cycle(stby=1, label="standby"))
     cycles.append(Cycle(stby=1, label="standby", hold=STANDBY_HOLD))
+    cycles += [Cycle(stby=1, label="standby, clock running")] * STANDBY_RUNNING
     return cycles
 
 
@@ -247,7 +275,8 @@ def read_cycles_include():
     return "\n".join(lines) + "\n"
 
 
-SEQUENCES = {"march": march, "address": address, "energy": energy, "retention": retention, "standby": standby}
+SEQUENCES = {"march": march, "address": address, "energy": energy, "retention": retention,
+             "standby": standby, "stby_entry": standby_entry}
 
 
 # ---------------------------------------------------------------- SPICE

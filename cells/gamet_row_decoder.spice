@@ -110,7 +110,7 @@ XWD    WWL    WSB    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 
 .subckt gamet_row_decoder CLK WE RE STBY A3 A2 A1 A0 CS1 CS0
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ PRE_B SAE SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 WEN WRITE AWAKE VPP VDD VSS
++ PRE_B SAE SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 WEN WRITE AWAKE SLEEP VPP VDD VSS
 
 * input latches
 * They are open while CLK is low and no word line is enabled, and close at
@@ -125,11 +125,18 @@ XLCS0    CS0   OPEN OPEN_B CS0Q  CS0B  VDD VSS gamet_row_decoder_latch
 XLCS1    CS1   OPEN OPEN_B CS1Q  CS1B  VDD VSS gamet_row_decoder_latch
 XLWE     WE    OPEN OPEN_B WEQ   WEB   VDD VSS gamet_row_decoder_latch
 XLRE     RE    OPEN OPEN_B REQ   REB   VDD VSS gamet_row_decoder_latch
-* STBY is also latched, so that leaving standby mid-cycle starts no access
-XLSTBY   STBY  OPEN OPEN_B STQ   STQB  VDD VSS gamet_row_decoder_latch
+* STBY latch
+* STBY acts at the clock edge in both directions, so an access in the
+* cycle in which it rises or falls always completes. Its latch has a clock
+* of its own, open while CLK is low, because the main clock stops in standby.
+XSK1    CLK     SKB     VDD VSS gamet_row_decoder_inv
+XSK2    SKB     SK      VDD VSS gamet_row_decoder_inv
+XLSTBY   STBY  SKB  SK     STQ   STQB  VDD VSS gamet_row_decoder_latch
 
-* clock buffer
-XCK1    CLK     CKB     VDD VSS gamet_row_decoder_inv wn=0.84 wp=1.68
+* clock buffer, held with CLK low in standby
+* AWAKE changes only while CLK is low, so the gate never cuts a clock pulse.
+* The NAND has twice the inverter's NMOS width for the same falling edge.
+XCK1    CLK     AWAKE   CKB     VDD VSS gamet_row_decoder_nand2 wn=1.68 wp=1.68
 XCK2    CKB     CK      VDD VSS gamet_row_decoder_inv
 
 * latch enable
@@ -137,7 +144,9 @@ XLO1    CKB     ENB     OPEN_B  VDD VSS gamet_row_decoder_nand2
 XLO2    OPEN_B  OPEN    VDD VSS gamet_row_decoder_inv
 
 * access enables
-XAWK    STBY    STQ     AWAKE   VDD VSS gamet_row_decoder_nor2
+XAWK    STQ     AWAKE   VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
+* latched standby for the reference
+XSLP    STQB    SLEEP   VDD VSS gamet_row_decoder_inv
 XENB    CK      AWAKE   ENB     VDD VSS gamet_row_decoder_nand2
 * a write wins when WE and RE are both set
 XRDE    ENB     REB     WEQ     READ    VDD VSS gamet_row_decoder_nor3 wn=0.6 wp=2

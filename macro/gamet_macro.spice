@@ -18,7 +18,7 @@ XDEC CLK WE RE STBY A3 A2 A1
 + RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12
 + RWL13 RWL14 RWL15 PRE_B SAE SEL0 SEL1 SEL2
 + SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 WEN WRITE AWAKE
-+ VPP VDD_DEC VSS gamet_row_decoder
++ SLEEP VPP VDD_DEC VSS gamet_row_decoder
 XVPP WRITE AWAKE VPP VDD_VPP VSS gamet_vpp
 * The DIN registers load only in write cycles, from the clock gate on WE.
 XCG CLK WE WCLK VDD_WRITE VSS gamet_clock_gate
@@ -38,7 +38,7 @@ XWD12 DIN12 WCLK WEN WBL12 VDD_WRITE VSS gamet_write_driver
 XWD13 DIN13 WCLK WEN WBL13 VDD_WRITE VSS gamet_write_driver
 XWD14 DIN14 WCLK WEN WBL14 VDD_WRITE VSS gamet_write_driver
 XWD15 DIN15 WCLK WEN WBL15 VDD_WRITE VSS gamet_write_driver
-XREF TRIM3 TRIM2 TRIM1 TRIM0 STBY REF VDD_REF VSS gamet_reference
+XREF TRIM3 TRIM2 TRIM1 TRIM0 SLEEP REF VDD_REF VSS gamet_reference
 
 * groups, column 4g+CS of group g
 XG0 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6

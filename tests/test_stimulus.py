@@ -150,3 +150,31 @@ def test_read_cycles_include():
         "one_cycle": str(stimulus.READ_ONE_CYCLE),
         "ripple_first": str(stimulus.RIPPLE_FIRST_CYCLE),
         "ripple_last": str(stimulus.RIPPLE_FIRST_CYCLE + stimulus.RIPPLE_READS - 1)}
+
+
+def test_standby_entry_follows_each_access():
+    cycles = stimulus.standby_entry()
+    accesses = [index for index, cycle in enumerate(cycles) if cycle.we or cycle.re]
+    followed = [index for index in accesses
+                if index + 1 < len(cycles) and cycles[index + 1].stby]
+    assert [cycles[index].we for index in followed] == [1, 0]
+    # every read comes at least two cycles after STBY falls
+    for index in accesses:
+        if cycles[index].re:
+            assert not any(cycle.stby for cycle in cycles[index - 2:index + 1])
+    reads = [cycle for cycle in cycles if cycle.expect is not None]
+    assert sorted(cycle.column for cycle in reads) == [0, 1, 2, 3]
+    assert {cycle.expect for cycle in reads} == {0b0000, 0b1111}
+
+
+def test_standby_windows_of_the_deck():
+    # standby.sp averages 400 to 640 ns with CLK stopped and 740 to 1140 ns
+    # with CLK running, STBY high in both
+    cycles = stimulus.standby()
+    edges = stimulus.edge_times(cycles)
+    stopped = [edge for edge in edges if 400e-9 <= edge <= 640e-9]
+    running = [edge for edge in edges if 740e-9 <= edge < 1140e-9]
+    assert stopped == []
+    assert len(running) == 10
+    assert all(cycle.stby for cycle, edge in zip(cycles, edges) if edge >= 220e-9)
+    assert edges[-1] + stimulus.PERIOD == pytest.approx(1180e-9)
