@@ -33,7 +33,8 @@ ASEQ [d_clk d_dout3 d_dout2 d_dout1 d_dout0]
 + d_miss d_force d_code3_7 d_code3_6 d_code3_5 d_code3_4 d_code3_3 d_code3_2 d_code3_1 d_code3_0
 + d_code2_7 d_code2_6 d_code2_5 d_code2_4 d_code2_3 d_code2_2 d_code2_1 d_code2_0 d_code1_7 d_code1_6
 + d_code1_5 d_code1_4 d_code1_3 d_code1_2 d_code1_1 d_code1_0 d_code0_7 d_code0_6 d_code0_5 d_code0_4
-+ d_code0_3 d_code0_2 d_code0_1 d_code0_0] sequencer
++ d_code0_3 d_code0_2 d_code0_1 d_code0_0
++ d_h0_3 d_h0_2 d_h0_1 d_h0_0 d_l1_3 d_l1_2 d_l1_1 d_l1_0] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gamet_read_seq.vvp"]
 
 ADRIVE [d_we d_re d_a3 d_a2 d_a1 d_a0 d_cs1 d_cs0 d_trim3 d_trim2
@@ -51,6 +52,10 @@ ADRIVE [d_we d_re d_a3 d_a2 d_a1 d_a0 d_cs1 d_cs0 d_trim3 d_trim2
 + s_code1_5 s_code1_4 s_code1_3 s_code1_2 s_code1_1 s_code1_0 s_code0_7 s_code0_6 s_code0_5 s_code0_4
 + s_code0_3 s_code0_2 s_code0_1 s_code0_0] drive_pins
 .model drive_pins dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+
+* search results of the trim, h0 and l1, read back only
+ARESULT [d_h0_3 d_h0_2 d_h0_1 d_h0_0 d_l1_3 d_l1_2 d_l1_1 d_l1_0]
++ [s_h0_3 s_h0_2 s_h0_1 s_h0_0 s_l1_3 s_l1_2 s_l1_1 s_l1_0] drive_pins
 
 * standby is held low
 VSTBY STBY 0 0
@@ -105,7 +110,8 @@ SFORCE3 force3 xm.rbl12 hold 0 force_switch
 
 .save v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) v(xm.sae) v(xm.rwl0) v(xm.rwl1) v(xm.ref) v(vdd_source)
 .save v(xm.xg0.muxout) v(xm.xg1.muxout) v(xm.xg2.muxout) v(xm.xg3.muxout) v(xm.pre_b)
-.save v(s_done) v(s_fail) v(s_miss)
+.save v(s_done) v(s_fail) v(s_miss) v(s_trim3) v(s_trim2) v(s_trim1) v(s_trim0)
+.save v(s_h0_3) v(s_h0_2) v(s_h0_1) v(s_h0_0) v(s_l1_3) v(s_l1_2) v(s_l1_1) v(s_l1_0)
 .options klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 bypass=1
 
 .control
@@ -152,6 +158,23 @@ if miss_at > half
   echo "read: a ripple read returned a wrong word"
   let ok = 0
 end
+
+* trim result of the die: h0, l1 and the code that the ripple reads use
+let high_zero = 0
+let low_one = 0
+let trim_code = 0
+foreach bit 0 1 2 3
+  meas tran h0_bit find v(s_h0_$bit) at=$&end_at
+  meas tran l1_bit find v(s_l1_$bit) at=$&end_at
+  meas tran code_bit find v(s_trim$bit) at=$&end_at
+  let weight = 2^$bit
+  let high_zero = high_zero + weight * (h0_bit gt half)
+  let low_one = low_one + weight * (l1_bit gt half)
+  let trim_code = trim_code + weight * (code_bit gt half)
+end
+echo "high_zero = $&high_zero"
+echo "low_one = $&low_one"
+echo "trim_code = $&trim_code"
 
 * ---------------------------------------------------------------------------
 * sense instant of a cycle
@@ -212,6 +235,9 @@ end
 let rwl_either = v(xm.rwl0) + v(xm.rwl1)
 let margin = 10
 let access = 0
+let three_lsb = 3 * lsb
+let one_settle = 0
+let sae_delay = 1
 let cycle = ripple_first
 while cycle <= ripple_last
   let one = (cycle - ripple_first) % 2
@@ -226,7 +252,19 @@ while cycle <= ripple_last
     echo "read: neither RWL0 nor RWL1 rose in cycle $&cycle"
     let ok = 0
   end
+  let sae_delay = min(sae_delay, sense_at - rwl_at)
   foreach group 0 1 2 3
+    * a stored 1 within 3 LSB of VSS, the sense timing trade
+    if one > 0.5
+      let low_at = -1
+      meas tran low_at when v(xm.xg{$group}.muxout)=$&three_lsb fall=1 td=$&rwl_at
+      if low_at < rwl_at
+        echo "read: the stored 1 of group $group stayed above 3 LSB in cycle $&cycle"
+        let ok = 0
+        let low_at = rwl_at
+      end
+      let one_settle = max(one_settle, low_at - rwl_at)
+    end
     meas tran in_sense find v(xm.xg{$group}.muxout) at=$&sense_at
     meas tran ref_sense find v(xm.ref) at=$&sense_at
     let signed = (1 - 2 * one) * (in_sense - ref_sense) - abs(offset[$group])
@@ -245,6 +283,10 @@ end
 
 let margin_mv = margin * 1e3
 let access_ns = access * 1e9
+let one_settle_ns = one_settle * 1e9
+let sae_delay_ns = sae_delay * 1e9
+echo "one_settle_ns = $&one_settle_ns"
+echo "sae_delay_ns = $&sae_delay_ns"
 echo "zero_loss_lsb = $&loss"
 echo "one_residue_lsb = $&residue"
 if ok > 0.5

@@ -8,11 +8,13 @@
 //   in    = {clk, dout[3:0]}
 //   pins  = {we, re, a[3:0], cs[1:0], trim[3:0], din[15:0], done, fail, miss, force}
 //   codes = {offset_code[3], offset_code[2], offset_code[1], offset_code[0]}
+//   result = {high_zero, low_one}
 // No output port is wider than 32 bits, because a wider one hangs d_cosim.
 module gamet_read_seq (
   input  logic [4:0]  in,
   output logic [31:0] pins,
-  output logic [31:0] codes
+  output logic [31:0] codes,
+  output logic [7:0]  result
 );
 
   localparam int RIPPLE_READS  = 16;
@@ -183,5 +185,7 @@ module gamet_read_seq (
   };
 
   assign #0.5 codes = {offset_code[3], offset_code[2], offset_code[1], offset_code[0]};
+
+  assign #0.5 result = {high_zero, low_one};
 
 endmodule

@@ -12,8 +12,9 @@ module tb;
   logic        clk = 1'b0;
   logic [31:0] pins;
   logic [31:0] codes;
+  logic [7:0]  result;
 
-  gamet_read_seq seq (.in({clk, 4'b0000}), .pins, .codes);
+  gamet_read_seq seq (.in({clk, 4'b0000}), .pins, .codes, .result);
 
   initial begin
     #20;
