@@ -56,7 +56,8 @@ CREF REF 0 0.29p
 * ---------------------------------------------------------------------------
 * RWL of the two rows read comes from an inverter of the decoder's size and
 * carries the other 15 columns' cells and the wire. WWL comes from the VPP
-* rail at its 2.0 V floor through the output PMOS's resistance.
+* rail at 1.90 V, the lowest VPP that the vpp_floor row allows, through the
+* output PMOS's resistance.
 VRWLIN0 rwl_in0 0 PWL(0 {vdd} 101.5n {vdd} 101.7n 0 120n 0 120.2n {vdd}
 + 181.5n {vdd} 181.7n 0 200n 0 200.2n {vdd}
 + 261.5n {vdd} 261.7n 0 280n 0 280.2n {vdd}
@@ -84,8 +85,8 @@ XRP1 RWL1 rwl_gate1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 CRWL0 RWL0 0 36f
 CRWL1 RWL1 0 36f
 
-VWWL0 wwl_src0 0 PWL(0 0 21n 0 21.2n 2.0 39.8n 2.0 40n 0)
-VWWL1 wwl_src1 0 PWL(0 0 61n 0 61.2n 2.0 79.8n 2.0 80n 0)
+VWWL0 wwl_src0 0 PWL(0 0 21n 0 21.2n 1.90 39.8n 1.90 40n 0)
+VWWL1 wwl_src1 0 PWL(0 0 61n 0 61.2n 1.90 79.8n 1.90 80n 0)
 RWWL0 wwl_src0 WWL0 300
 RWWL1 wwl_src1 WWL1 300
 CWWL0 WWL0 0 50f
