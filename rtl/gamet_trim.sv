@@ -79,20 +79,20 @@ module gamet_trim (
       busy       <= 1'b0;
       done       <= 1'b0;
       fail       <= 1'b0;
+    end else if (start) begin
+      // A start in any state begins a whole new trim. A read already issued
+      // senses before the restarted search judges its own first read.
+      state      <= SET;
+      search_one <= 1'b0;
+      bit_index  <= 2'd3;
+      found      <= 4'd0;
+      re         <= 1'b0;
+      busy       <= 1'b1;
+      done       <= 1'b0;
+      fail       <= 1'b0;
     end else begin
       case (state)
-        IDLE: begin
-          re <= 1'b0;
-          if (start) begin
-            state      <= SET;
-            search_one <= 1'b0;
-            bit_index  <= 2'd3;
-            found      <= 4'd0;
-            busy       <= 1'b1;
-            done       <= 1'b0;
-            fail       <= 1'b0;
-          end
-        end
+        IDLE: re <= 1'b0;
 
         SET: begin
           trim  <= trial;
