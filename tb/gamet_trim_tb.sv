@@ -46,7 +46,7 @@ module gamet_trim_case
   // Drawn lines keep 1 mV from every sense threshold, which a settled REF
   // resolves. The settling case sits 0.01 LSB from its thresholds, inside the
   // error that a read one cycle early would see.
-  localparam real GUARD_V       = 1.0e-3;
+  localparam real GUARD_V      = 1.0e-3;
   localparam real SETTLING_LSB  = 0.01;
 
   // -------------------------------------------------------------- controller
@@ -129,7 +129,7 @@ module gamet_trim_case
         reads_one = 1'b0;
   endfunction
 
-  // A search that never passes ends at its first code, 0 for h0 and 15 for l1.
+  // A search with no passing code returns 0 for h0 and 15 for l1.
   integer expect_high_zero;
   integer expect_low_one;
   integer expect_code;
