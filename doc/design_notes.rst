@@ -606,6 +606,57 @@ were plotted and read. The write in the wake cycle takes WWL14 to 1.82 V
 while VPP stays on VDD, the delay ends 48 ns after AWAKE, and the two
 boosted writes that follow reach 2.076 V with no spike at either edge.
 
+4.8 Standby entry cut the access in its cycle
+---------------------------------------------
+
+AWAKE was NOR of the STBY pin and the latched STBY, so STBY's fall acted
+at the clock while its rise acted at once. A write whose cycle saw STBY
+rise 0.5 ns after the edge ended before WWL was up, and the VPP boost was
+reset with it. The stby_entry bench writes row 3 with STBY rising in the
+next cycle, leaves standby, reads words (3, 0) and (3, 1) with STBY rising
+again after the second read, and reads words (3, 2) and (3, 3) after a
+second wake-up. On a scratch copy with the earlier decoder and macro it
+read words (3, 0) and (3, 2) as 0000 instead of 1111 at tt, with the
+written SN at 0.134 V, WWL3 at 1.53 V and VPP at 1.78 to 1.80 V in the
+write.
+
+The STBY latch now has a clock of its own, two inverters from the CLK pin,
+and is open while CLK is low, so STBY acts at the clock in both directions.
+AWAKE is the latched STBY inverted, and the reference takes the latched
+STBY (SLEEP), so REF stays up through a read in the cycle in which STBY
+rises. AWAKE changes only while CLK is low. With the change, the bench read
+every word right at ss and ff (``signoff sim`` on commit 0ac36c5), with
+the written SN at 1.215 and 1.331 V and VPP at 1.984 to 2.068 V and 2.047
+to 2.064 V in the write. The stby_entry row now holds it at every corner.
+CLK may stop low in standby. The latch is then transparent, and STBY acts
+as soon as it changes. CLK stopped high holds STBY out until CLK falls.
+
+4.9 Decoder clock running in standby
+------------------------------------
+
+The standby bench stopped CLK, but in standby ENB stayed high, so the
+decoder's clock buffer, its latch enables and the precharge clock gate
+switched on every CLK edge. The bench now holds standby for 400 ns with
+CLK stopped low and then for 12 cycles with CLK running at 25 MHz, and
+averages whole cycles in each window. On a scratch copy with the earlier
+decoder the current at ff was 3.50 uA stopped and 5.06 uA running, 1.26 uA
+more in the decoder alone (``signoff sim`` at ff). The decoder's clock
+buffer is now a NAND of CLK and AWAKE, so CK stays low in standby and the
+latch enables stand still. Only the STBY latch's two clock inverters and
+the DIN clock gate's local phases still switch. The same run on commit
+0ac36c5 gave 3.13 uA stopped and 3.74 uA running (decoder 1.17 and
+1.50 uA, write drivers 0.83 and 1.16 uA). The standby_current stretch row
+takes the higher of the two.
+
+4.10 Column bench word line at the VPP floor
+--------------------------------------------
+
+The column bench drove WWL at 2.0 V, above the 1.94 V that the vpp bench
+measures at ss and fs. It now drives 1.90 V, the floor of the vpp_floor
+row. The worst column margin of three dies stayed at 734 mV at ss and fs
+(734.45 and 734.49 mV, ``signoff sim`` on commit 0c11766), because the
+stored 1 still pulls its line to about 0.5 mV before SAE.
+
 5. Macro
 ========
 

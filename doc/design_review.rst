@@ -87,7 +87,8 @@ names the part of the work that will cover it.
      - RBLs are shielded by WBL or VSS in the cell. The wire estimate keeps
        the residual coupling to each neighbour.
      - read bench with checkerboard neighbours on the estimated wire loads;
-       the drawn column's extraction is not yet covered (column layout)
+       the drawn column's extraction in every bench that places it (read
+       rows, column_margin row)
    * - R9
      - At ff, 1.62 V and 70 C the written 1 starts near 1.25 V, not 1.6 V.
      - medium
@@ -100,8 +101,8 @@ names the part of the work that will cover it.
      - medium
      - The trim logic reads both words once at the final code and raises a
        fail flag on any misread.
-     - not yet covered in CI: the trim logic's self-checking bench (trim
-       bench) will hold the dead-column and inverted-window cases
+     - trim_rtl bench (trim_bench row), with a dead 0 column, a dead 1
+       column and an inverted window on the model's array
 
 2. Second reading
 =================
@@ -266,3 +267,98 @@ not in the macro yet.
        clock is gone and the SAE chain is shorter (decoder 1.20 pJ against
        1.55 pJ on the extracted column).
      - read_energy row; energy bench per-block figures
+
+4. Review of the corners, the drawn column and the later work
+=============================================================
+
+The landing that closed the corners and drew the column was reviewed by
+rerunning its CI on a clean clone, by rerunning the march at three
+crossings, the read bench at ss and sf with dies of another seed and the
+column bench with the stored-1 bit line timed against REF. Every locked
+row held. The plan's later work was then read by a reviewer who had no part
+in it. The findings below are about what the figures did not show. R23 to
+R26 and R29 are fixed in the macro. R24, R27, R28 and R30 belong to later
+work and name the part that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - At the default sense timing the stored-1 bit line sits near 0.5 mV
+       when SAE fires, so both trim searches clip and every die trims to
+       code 8, whatever its window.
+     - medium
+     - The default timing stays, because it buys the margin and the
+       retention. The read bench prints each die's h0, l1 and trimmed code,
+       and the time from RWL until the stored-1 line is within 3 LSB of VSS
+       beside the SAE delay. The datasheet gives h0 = 15, l1 = 0 and code 8
+       as a good die's result, and the final check of both words as the
+       pass criterion.
+     - read bench, ``high_zero``, ``low_one``, ``trim_code``,
+       ``one_settle_ns`` and ``sae_delay_ns`` at every corner; the
+       datasheet's tester procedure
+   * - R24
+     - The drawn column's amplifier trips at INP - REF of -44 to -116 mV
+       over the corners, because INP comes through the mux switch from a
+       floating line while INN sits on REF's capacitor.
+     - medium
+     - Balance the input networks with the next change of the sense
+       amplifier. Today the offset costs margin and no read, because the
+       stored-1 line swings fully.
+     - not yet covered: the next change of the sense amplifier, with the
+       column bench's offset held by a row of the project's own
+   * - R25
+     - The column bench drove WWL at 2.0 V, above the VPP that the vpp
+       bench measures at ss and fs (1.94 V).
+     - low
+     - WWL is driven at 1.90 V, the floor of the vpp_floor row.
+     - column_margin row (design notes, note 4.10)
+   * - R26
+     - STBY's rise acted at once, because AWAKE was NOR of the pin and the
+       latched STBY. A write in the cycle in which STBY rose ended before
+       WWL was up and lost its boost, and the stored 1s of that row read 0.
+     - high
+     - STBY is latched at the clock in both directions by a latch with a
+       clock of its own, AWAKE comes from the latch alone, and the
+       reference takes the latched STBY (SLEEP), so an access in the cycle
+       in which STBY rises completes.
+     - stby_entry row at every corner, a write and a read each followed by
+       STBY (design notes, note 4.8)
+   * - R27
+     - The stored-0 line stays above code 15, so with a partial stored-1
+       swing only l1 moves and the margins part by 6 to 8 LSB.
+     - high
+     - trim_balance holds only while the stored-1 line is within 3 LSB of
+       VSS at the sense instant, a requirement of the 2T variant and of
+       every read-margin setting.
+     - not yet covered: trim_balance on the 2T variant and at every
+       read-margin setting
+   * - R28
+     - A refresh burst that writes nothing passes where the write device
+       barely leaks, and waiting for the row counter costs CPU-hours.
+     - high
+     - A test input makes a chosen row due. The restore is shown after
+       100 us at ff and sf, and section 9's benches enter the CI budget by
+       measurement.
+     - not yet covered: the refresh sequencer's benches
+   * - R29
+     - The standby bench stopped CLK, but the decoder's clock buffers and
+       latch enables still switched in standby with CLK running.
+     - medium
+     - The decoder's clock buffer is held with CLK low while the latched
+       STBY is high, and the standby bench measures both windows. The
+       refresh sequencer's own share is later work.
+     - standby bench, ``idd_stopped_ua`` and ``idd_running_ua``;
+       standby_current takes the higher (design notes, note 4.9)
+   * - R30
+     - A refresh burst in an idle cycle replaces the DOUT that a CPU reads
+       late.
+     - medium
+     - gamet_refresh gives the CPU its own DOUT register.
+     - not yet covered: the refresh sequencer's bench
