@@ -269,6 +269,7 @@ while cycle <= ripple_last
     meas tran ref_sense find v(xm.ref) at=$&sense_at
     let signed = (1 - 2 * one) * (in_sense - ref_sense) - abs(offset[$group])
     let margin = min(margin, signed)
+    echo "$&cycle $group $&one $&signed" >> margins.dat
     let dout_at = -1
     meas tran dout_at when v(DOUT$group)=$&half cross=1 td=$&rwl_at
     if dout_at < rwl_at

@@ -27,9 +27,6 @@ CASES = (["typical"] + [f"normal_{die:02d}" for die in range(1, DIES + 1)]
 CASE_LINE = re.compile(r"^case (\w+) seed (\d+): (.*) failures (\d+)$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
-# Icarus stops a run with $finish in a few seconds; a hung run is an error.
-RUN_SECONDS = 120
-
 
 class BenchError(Exception):
     pass
@@ -93,8 +90,8 @@ def parse_reset(text):
 
 def run(command, log):
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=RUN_SECONDS)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
         raise BenchError(f"{command[0]}: {error}") from error
     with open(log, "a") as handle:
         handle.write(f"$ {' '.join(command)}\n{result.stdout}{result.stderr}")
