@@ -110,3 +110,10 @@ $(CROSS_DIR)/%.txt: build
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# trim controller through the stock flow
+# ---------------------------------------------------------------------------
+.PHONY: trim-flow
+trim-flow:
+	$(PYTHON) flow/trim_flow.py
