@@ -66,7 +66,7 @@ test: pytest
 # Each run is BENCH@CORNER. A run simulates the bench twice, as configured
 # and with its time step halved, and compares the figures.
 STEP_RUNS := march@tt march@ff read@tt offset@tt retention@ff energy@tt address@tt vpp@tt \
-             standby@ff sense_range@tt column@tt
+             standby@ff sense_range@tt column@tt stby_entry@ss
 STEP_DIR  := build/steps
 
 step-check: $(STEP_RUNS:%=$(STEP_DIR)/%.txt)
