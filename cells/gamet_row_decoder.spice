@@ -145,8 +145,11 @@ XLO2    OPEN_B  OPEN    VDD VSS gamet_row_decoder_inv
 
 * access enables
 XAWK    STQ     AWAKE   VDD VSS gamet_row_decoder_inv wn=0.42 wp=0.84
-* latched standby for the reference
-XSLP    STQB    SLEEP   VDD VSS gamet_row_decoder_inv
+* Standby for the reference. It ends as soon as the STBY pin falls, to give
+* REF the whole wake-up time, and begins only once the latch has taken STBY,
+* so that REF holds through a read in the cycle in which STBY rises.
+XSLN    STBY    STQ     SLEEPN  VDD VSS gamet_row_decoder_nand2
+XSLP    SLEEPN  SLEEP   VDD VSS gamet_row_decoder_inv
 XENB    CK      AWAKE   ENB     VDD VSS gamet_row_decoder_nand2
 * a write wins when WE and RE are both set
 XRDE    ENB     REB     WEQ     READ    VDD VSS gamet_row_decoder_nor3 wn=0.6 wp=2

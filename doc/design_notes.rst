@@ -622,12 +622,21 @@ write.
 
 The STBY latch now has a clock of its own, two inverters from the CLK pin,
 and is open while CLK is low, so STBY acts at the clock in both directions.
-AWAKE is the latched STBY inverted, and the reference takes the latched
-STBY (SLEEP), so REF stays up through a read in the cycle in which STBY
-rises. AWAKE changes only while CLK is low. With the change, the bench read
-every word right at ss and ff (``signoff sim`` on commit 0ac36c5), with
-the written SN at 1.215 and 1.331 V and VPP at 1.984 to 2.068 V and 2.047
-to 2.064 V in the write. The stby_entry row now holds it at every corner.
+AWAKE is the latched STBY inverted, and changes only while CLK is low.
+The reference's standby input (SLEEP) is the AND of the STBY pin and the
+latched STBY, so REF stays up through a read in the cycle in which STBY
+rises and starts to recover as soon as the pin falls. With the latched
+STBY alone, REF started 20 ns later and was still 0.5 LSB low at the first
+read after the wake-up time at ss. With the change, the bench read every
+word right at ss and ff (``signoff sim`` on commit 0ac36c5), with the
+written SN at 1.215 and 1.331 V and VPP at 1.984 to 2.068 V and 2.047 to
+2.064 V in the write. The stby_entry row now holds it at every corner.
+The waveforms of the bench at ss, with SLEEP taken from both, were plotted
+and read over the whole run. AWAKE stays high until CLK falls in both
+cycles in which STBY rises, the write boosts VPP and WWL3 to 2.07 V, and
+REF is 13.6 mV (0.27 LSB) under its settled 0.810 V at the first edge
+after each wake-up. That read's own kick then takes REF 22 mV lower for
+about 3 ns, while the later reads show none.
 CLK may stop low in standby. The latch is then transparent, and STBY acts
 as soon as it changes. CLK stopped high holds STBY out until CLK falls.
 

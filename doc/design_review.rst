@@ -325,9 +325,10 @@ work and name the part that will cover them.
        WWL was up and lost its boost, and the stored 1s of that row read 0.
      - high
      - STBY is latched at the clock in both directions by a latch with a
-       clock of its own, AWAKE comes from the latch alone, and the
-       reference takes the latched STBY (SLEEP), so an access in the cycle
-       in which STBY rises completes.
+       clock of its own and AWAKE comes from the latch alone, so an access
+       in the cycle in which STBY rises completes. The reference leaves
+       standby when the pin falls and enters it only once the latch has
+       taken STBY.
      - stby_entry row at every corner, a write and a read each followed by
        STBY (design notes, note 4.8)
    * - R27
