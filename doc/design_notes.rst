@@ -635,8 +635,9 @@ The waveforms of the bench at ss, with SLEEP taken from both, were plotted
 and read over the whole run. AWAKE stays high until CLK falls in both
 cycles in which STBY rises, the write boosts VPP and WWL3 to 2.07 V, and
 REF is 13.6 mV (0.27 LSB) under its settled 0.810 V at the first edge
-after each wake-up. That read's own kick then takes REF 22 mV lower for
-about 3 ns, while the later reads show none.
+after each wake-up. In that first read REF dips a further 22 mV for about
+3 ns after the edge, which the later reads do not show. Its cause was not
+looked for.
 CLK may stop low in standby. The latch is then transparent, and STBY acts
 as soon as it changes. CLK stopped high holds STBY out until CLK falls.
 
