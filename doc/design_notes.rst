@@ -628,8 +628,8 @@ latched STBY, so REF stays up through a read in the cycle in which STBY
 rises and starts to recover as soon as the pin falls. With the latched
 STBY alone, REF started 20 ns later and was still 0.5 LSB low at the first
 read after the wake-up time at ss. With the change, the bench read every
-word right at ss and ff (``signoff sim`` on commit 0ac36c5), with the
-written SN at 1.215 and 1.331 V and VPP at 1.984 to 2.068 V and 2.047 to
+word right at ss and ff (``signoff sim`` on commit 2c8f14f), with the
+written SN at 1.216 and 1.332 V and VPP at 1.988 to 2.072 V and 2.048 to
 2.064 V in the write. The stby_entry row now holds it at every corner.
 The waveforms of the bench at ss, with SLEEP taken from both, were plotted
 and read over the whole run. AWAKE stays high until CLK falls in both
