@@ -156,15 +156,21 @@ netlists in macro/. The table lists the leaf blocks and their ports.
 | gamet_sense_amp | INP INN SAE OUT VDD VSS | StrongARM with formed-channel nfet input pair, pfet preamplifier for the low reference codes, output latch |
 | gamet_column | WWL0..15 RWL0..15 WBL RBL PRE_B SEL SEL_B MUXOUT SAE REF DOUT VDD VSS | the drawn column: 16 cells, precharge, one mux switch, the sense amplifier |
 | gamet_write_driver | DIN CLK WEN WBL VDD VSS | DIN register, gate with WEN, inverter output |
-| gamet_reference | TRIM3..0 STBY REF VDD VSS | 32-unit res_high_po string of 125 kohm, 16:1 tap tree, MIM capacitor |
-| gamet_row_decoder | CLK WE RE STBY A3..0 CS1..0 WWL0..15 RWL0..15 PRE_B SAE SEL0..3 SEL_B0..3 WEN WRITE AWAKE VPP VDD VSS | input latches open while CLK is low, 2+2 predecode, RWL drivers, VPP level-shifted WWL drivers, SAE chain, column decode |
+| gamet_reference | TRIM3..0 STBY REF VDD VSS | 32-unit res_high_po string of 125 kohm, 16:1 tap tree, MIM capacitor, off while the decoder's SLEEP is high |
+| gamet_row_decoder | CLK WE RE STBY A3..0 CS1..0 WWL0..15 RWL0..15 PRE_B SAE SEL0..3 SEL_B0..3 WEN WRITE AWAKE SLEEP VPP VDD VSS | input latches open while CLK is low, STBY latch on its own clock, clock held in standby, 2+2 predecode, RWL drivers, VPP level-shifted WWL drivers, SAE chain, column decode |
 | gamet_vpp | WRITE AWAKE VPP VDD VSS | VPP bootstrap with its MIM capacitor and level-shifted precharge switch, regulated against a bandgap reference through a capacitive divider and an error amplifier on the bottom plate, boost held off for a delay after AWAKE |
 | gamet_input_flop | D CLK Q VDD VSS | rising-edge input register |
 | gamet_clock_gate | CLK EN GCLK VDD VSS | clock of the 16 DIN registers, WE held in a latch open while CLK is low |
 
 A, CS, WE, RE and STBY are registered in the row decoder and DIN in each
 write driver at the rising edge of CLK, so the inputs may change 0.5 ns after
-that edge and the access holds for the whole cycle.
+that edge and the access holds for the whole cycle. STBY acts at the clock
+in both directions, so a read or write in the cycle in which STBY rises
+completes, and the macro enters standby when CLK falls. The decoder's clock
+is held in standby, so CLK may run or stop there. It must stop low, because
+CLK stopped high holds STBY out until it falls. The first access after
+standby may come at the second rising edge after the edge that takes STBY
+low.
 
 The macro gamet_macro has one supply pin for each periphery block (VDD_DEC,
 VDD_VPP, VDD_WRITE, VDD_REF) beside VDD, which feeds the columns. They are
@@ -184,11 +190,13 @@ it, made by doc/plot_layout.py from the GDS that `make layout` writes.
 | macro/ | gamet_bitline (a schematic column with its estimated wire loads), gamet_outer and gamet_outer_load (columns 4g+2 and 4g+3, whole or as the loads they present), gamet_group and gamet_macro |
 | layout/ | gamet_column.tcl, the Magic script that draws the column |
 | rtl/ | gamet_trim.sv, the test-mode trim controller |
-| tb/ | gamet_read_seq.sv, the read testbench's sequencer that runs the trim controller inside ngspice |
-| benches/ | ngspice decks (march, read, column, offset, sense_range, retention, energy, standby), the shared macro instance, the crossing configurations, and the Python stimulus, read check and step-halving check |
+| model/ | the real-number SystemVerilog model (array, retention, margin, access, trim searches) and the model bench's Python |
+| flow/ | the trim controller's OpenROAD flow configuration, SDC and flow script |
+| tb/ | gamet_read_seq.sv, the read testbench's sequencer that runs the trim controller inside ngspice, and the trim controller's self-checking bench and reset test |
+| benches/ | ngspice decks (march, address, read, column, offset, sense_range, retention, energy, standby, stby_entry, vpp, vpp_sweep), the shared macro instance, the crossing configurations, the Python stimulus, read check and step-halving check, and the trim bench's runner |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | tests/ | pytest tests of the project's own Python, their cases and the planted faults |
-| doc/ | design review table, design notes, the layout picture and its script |
+| doc/ | datasheet, design review table, design notes, the plots and the scripts that make them |
 
 ## 5. Verification
 
