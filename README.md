@@ -217,8 +217,10 @@ It runs the pytest tests of the project's Python, draws the column, runs
 signoff/column.toml (the drawn column, kind analog, with DRC, LVS and its
 own row), and then prints signoff/pending. `.ci/run` installs the Python
 packages and calls `make test`. The tools it needs from the machine are
-ngspice 45 with d_cosim, Icarus Verilog 13, Magic, GNU make, Python 3 and
-`signoff`, with the SKY130 kit under $PDK_ROOT.
+ngspice 45 with d_cosim, Icarus Verilog 13, Magic, GNU make, Python 3,
+`signoff`, and Yosys, OpenROAD and OpenSTA with OpenROAD-flow-scripts under
+$FLOW_HOME for the trim controller's flow, with the SKY130 kit under
+$PDK_ROOT.
 
 Two make targets run outside CI, and their results are recorded in the
 design notes:
