@@ -95,7 +95,7 @@ $(STEP_DIR)/%.txt: $(STEP_DIR)/gamet.toml $(STEP_DIR)/column.toml build
 # crossings of the ranges, outside CI
 # ---------------------------------------------------------------------------
 CROSS_CORNERS := ss_cold_high ff_hot_low ff_rc_high ss_rc_low
-CROSS_BENCHES := march offset sense_range standby column vpp
+CROSS_BENCHES := march offset sense_range standby column vpp stby_entry
 CROSS_DIR     := build/crossings
 
 crossings: $(foreach c,$(CROSS_CORNERS),$(CROSS_BENCHES:%=$(CROSS_DIR)/%@$(c).txt))

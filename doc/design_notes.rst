@@ -1412,6 +1412,46 @@ ff devices, 1.62 V and 70 C, is 56 mV over its 1.90 V row. Signoff first
 took the 0.43 mV overshoot at ff devices with high passives for a figure
 printed in the wrong unit, so the vpp bench lists it as printed.
 
+7.3 Standby entry and the running clock in standby
+---------------------------------------------------
+
+After the STBY latch of note 4.8 and the held decoder clock of note 4.9,
+the stby_entry bench ran at the four crossings and the standby bench at
+ff_hot_low (``make crossings`` targets, commit 2c8f14f). Every word read
+back right, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - ff_rc_high
+     - ss_rc_low
+   * - stby_entry errors of 4
+     - 0
+     - 0
+     - 0
+     - 0
+   * - written SN, WWL peak (V)
+     - 1.237, 2.091
+     - 1.313, 2.077
+     - 1.351, 2.112
+     - 1.206, 2.083
+   * - VPP in the write (V)
+     - 2.045 to 2.067
+     - 2.035 to 2.076
+     - 2.065 to 2.091
+     - 2.007 to 2.081
+   * - standby, CLK stopped and running (uA)
+     -
+     - 1.57, 1.96
+     -
+     -
+
+The march was not rerun at the crossings after the decoder change.
+
 8. Step halving
 ===============
 
@@ -1560,3 +1600,26 @@ again after the boost delay. The change lies in the VPP generator alone,
 which the column, offset and sense_range benches do not hold.
 
 ``make crossings`` was rerun after them (note 7.2).
+
+The benches that the standby-entry fix added or changed were halved on
+commit 35f3838 (stby_entry at ss, standby at ff, column at tt with WWL at
+1.90 V). Every figure passed, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 55 25
+
+   * - Run
+     - Figures, as configured and halved
+     - Largest move
+   * - stby_entry at ss
+     - errors 0, 0 of 4; written SN 1.2145, 1.2105 V; VPP in the write
+       1.9844 to 2.0676, 1.9723 to 2.0563 V; WWL peak 2.0732, 2.0734 V
+     - 0.61% (lowest VPP in the write)
+   * - standby at ff
+     - stopped 3.1256, 3.1268 uA; running 3.7428, 3.7428 uA
+     - 0.09% of 1 uA (reference share)
+   * - column at tt
+     - margin 808.66, 808.75 mV; access 5.041, 5.047 ns; offset -66.09,
+       -66.09 mV
+     - 0.29% of 1 LSB (stored-0 loss)
