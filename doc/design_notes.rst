@@ -1601,9 +1601,10 @@ which the column, offset and sense_range benches do not hold.
 
 ``make crossings`` was rerun after them (note 7.2).
 
-The benches that the standby-entry fix added or changed were halved on
-commit 35f3838 (stby_entry at ss, standby at ff, column at tt with WWL at
-1.90 V). Every figure passed, as the table below gives.
+The benches that the standby-entry fix added or changed were halved once.
+stby_entry at ss and standby at ff ran on commit 35f3838, before SLEEP took
+the STBY pin as well as the latch (note 4.8), and column at tt, with WWL at
+1.90 V, on commit 2c8f14f. Every figure passed, as the table below gives.
 
 .. list-table::
    :header-rows: 1
