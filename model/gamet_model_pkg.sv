@@ -1,0 +1,159 @@
+// ---------------------------------------------------------------------------
+// gamet_model_pkg.sv  cell, bit-line and sense equations of the model
+// ---------------------------------------------------------------------------
+// Times are in seconds and levels in volts. The corner's parameters come from
+// the include that the model bench writes from its block runs; without
+// GAMET_CORNER_PARAMS the committed typical-corner include is used.
+`ifndef GAMET_MODEL_PKG
+`define GAMET_MODEL_PKG
+
+package gamet_model_pkg;
+
+`ifdef GAMET_CORNER_PARAMS
+  `include "gamet_params_corner.svh"
+`else
+  `include "gamet_params_tt.svh"
+`endif
+
+  // ---------------------------------------------------------------- constants
+  localparam real RIPPLE_PP_V = 0.1;
+  localparam integer LINE_STEPS = 40;
+
+  // ---------------------------------------------------------------- reference
+  // REF = VDD/4 + code x VDD/32, code 0 to 15 (the architecture, section 5.4)
+  function automatic real ref_level(input integer code, input real vdd);
+    return vdd / 4.0 + code * vdd / 32.0;
+  endfunction
+
+  // ---------------------------------------------------------------- retention
+  // The leakage off SN with WWL low and WBL at 0 V is fitted to the transistor
+  // sweep as I(SN) = scale x I_ref x exp((SN - V_ref) / V_slope), where scale
+  // is the cell's own mismatch factor. C_SN dSN/dt = -I(SN) then has the closed
+  // form u(t) = u(0) + scale x I_ref x t / (C_SN x V_slope), with
+  // u = exp(-(SN - V_ref) / V_slope).
+  function automatic real leakage(input real sn, input real scale);
+    return scale * LEAK_REF_A * $exp((sn - LEAK_REF_V) / LEAK_SLOPE_V);
+  endfunction
+
+  function automatic real sn_after(input real written, input real scale, input real t);
+    real u;
+    if (t <= 0.0) return written;
+    u = $exp(-(written - LEAK_REF_V) / LEAK_SLOPE_V)
+        + scale * LEAK_REF_A * t / (C_SN_F * LEAK_SLOPE_V);
+    return LEAK_REF_V - LEAK_SLOPE_V * $ln(u);
+  endfunction
+
+  function automatic real retention_time(input real written, input real scale,
+                                         input real threshold);
+    if (written <= threshold) return 0.0;
+    return C_SN_F * LEAK_SLOPE_V / (scale * LEAK_REF_A)
+           * ($exp(-(threshold - LEAK_REF_V) / LEAK_SLOPE_V)
+              - $exp(-(written - LEAK_REF_V) / LEAK_SLOPE_V));
+  endfunction
+
+  // ---------------------------------------------------------------- read path
+  // SN at the sense instant after the gated diode's boost, piecewise linear in
+  // the stored level
+  function automatic real sn_boosted(input real sn);
+    integer i;
+    real fraction;
+    i = 0;
+    while (i < BOOST_POINTS - 2 && sn > boost_before(i + 1)) i = i + 1;
+    fraction = (sn - boost_before(i)) / (boost_before(i + 1) - boost_before(i));
+    return boost_after(i) + fraction * (boost_after(i + 1) - boost_after(i));
+  endfunction
+
+  // cell read current, bilinear in boosted SN and RBL, clamped to the grid
+  function automatic real read_current(input real sn, input real rbl);
+    integer i, j;
+    real x, y, low, high;
+    i = 0;
+    while (i < READ_SN_POINTS - 2 && sn > read_sn(i + 1)) i = i + 1;
+    j = 0;
+    while (j < READ_V_POINTS - 2 && rbl > read_v(j + 1)) j = j + 1;
+    x = (sn - read_sn(i)) / (read_sn(i + 1) - read_sn(i));
+    y = (rbl - read_v(j)) / (read_v(j + 1) - read_v(j));
+    if (x < 0.0) x = 0.0;
+    if (x > 1.0) x = 1.0;
+    if (y < 0.0) y = 0.0;
+    if (y > 1.0) y = 1.0;
+    low  = read_current_at(i, j) + y * (read_current_at(i, j + 1) - read_current_at(i, j));
+    high = read_current_at(i + 1, j) + y * (read_current_at(i + 1, j + 1) - read_current_at(i + 1, j));
+    return low + x * (high - low);
+  endfunction
+
+  // C_RBL dRBL/dt = -I_cell(SN boosted, RBL), from RWL 50% to the sense instant
+  function automatic real cell_line(input real sn, input real precharged);
+    real rbl, boosted, step;
+    integer k;
+    rbl = precharged;
+    boosted = sn_boosted(sn);
+    step = CHAIN_DELAY_S / LINE_STEPS;
+    for (k = 0; k < LINE_STEPS; k = k + 1) begin
+      rbl = rbl - read_current(boosted, rbl) * step / C_RBL_F;
+      if (rbl < 0.0) rbl = 0.0;
+    end
+    return rbl;
+  endfunction
+
+  // What the stored 0 loses beyond its own cell current (kickback, coupling,
+  // precharge tail) is taken from the drawn column's run and applied to every
+  // line.
+  function automatic real column_loss();
+    real loss;
+    loss = ZERO_LOSS_V - (VDD_V - cell_line(SN_ZERO_V, VDD_V));
+    return loss > 0.0 ? loss : 0.0;
+  endfunction
+
+  function automatic real line_level(input real sn, input real precharged);
+    real rbl;
+    rbl = cell_line(sn, precharged) - column_loss();
+    return rbl > 0.0 ? rbl : 0.0;
+  endfunction
+
+  // ---------------------------------------------------------------- sense
+  // SAE 50% to DOUT 50% against INP - INN - offset, from the sense amplifier's
+  // runs at fixed overdrives, piecewise linear and clamped at the table's ends
+  function automatic real decide_time(input real overdrive);
+    integer i;
+    real fraction;
+    i = 0;
+    while (i < DECIDE_POINTS - 2 && overdrive > decide_overdrive(i + 1)) i = i + 1;
+    if (overdrive <= decide_overdrive(0)) return decide_delay(0);
+    if (overdrive >= decide_overdrive(DECIDE_POINTS - 1)) return decide_delay(DECIDE_POINTS - 1);
+    fraction = (overdrive - decide_overdrive(i))
+               / (decide_overdrive(i + 1) - decide_overdrive(i));
+    return decide_delay(i) + fraction * (decide_delay(i + 1) - decide_delay(i));
+  endfunction
+
+  // RWL 50% to DOUT 50%
+  function automatic real access_time(input real line, input real reference,
+                                      input real offset);
+    return CHAIN_DELAY_S + decide_time(line - reference - offset);
+  endfunction
+
+  // ---------------------------------------------------------------- margin
+  // |RBL - REF| at the sense instant less |offset|, negative for a misread.
+  // A stored 0 floats at VDD as it was when precharge ended, so the ripple's
+  // low half falls on it, while REF is filtered to the average (the
+  // architecture, section 5.3). A stored 1 is taken at both ripple halves.
+  function automatic real margin_zero(input real sn, input integer code,
+                                      input real offset);
+    real offset_size;
+    offset_size = offset < 0.0 ? -offset : offset;
+    return line_level(sn, VDD_V - RIPPLE_PP_V / 2.0) - ref_level(code, VDD_V)
+           - offset_size;
+  endfunction
+
+  function automatic real margin_one(input real sn, input integer code,
+                                     input real offset);
+    real offset_size, low, high;
+    offset_size = offset < 0.0 ? -offset : offset;
+    low  = ref_level(code, VDD_V) - line_level(sn, VDD_V - RIPPLE_PP_V / 2.0);
+    high = ref_level(code, VDD_V) - line_level(sn, VDD_V + RIPPLE_PP_V / 2.0);
+    return (low < high ? low : high) - offset_size;
+  endfunction
+
+endpackage
+
+`endif
