@@ -51,34 +51,78 @@ package gamet_model_pkg;
               - $exp(-(written - LEAK_REF_V) / LEAK_SLOPE_V));
   endfunction
 
+  // ---------------------------------------------------------------- tables
+  // The include's tables are copied into arrays at the first call, because
+  // a case lookup in every integration step made the 1,000-die run slow.
+  // The read-current grid is uniform in both axes.
+  real boost_x [0:63];
+  real boost_y [0:63];
+  real decide_x [0:63];
+  real decide_y [0:63];
+  real current [0:4095];
+  real sn_first, sn_step, rbl_first, rbl_step;
+  real loss;
+  bit  prepared = 1'b0;
+
+  function automatic void prepare();
+    integer i, j;
+    if (prepared) return;
+    for (i = 0; i < BOOST_POINTS; i = i + 1) begin
+      boost_x[i] = boost_before(i);
+      boost_y[i] = boost_after(i);
+    end
+    for (i = 0; i < DECIDE_POINTS; i = i + 1) begin
+      decide_x[i] = decide_overdrive(i);
+      decide_y[i] = decide_delay(i);
+    end
+    for (i = 0; i < READ_SN_POINTS; i = i + 1)
+      for (j = 0; j < READ_V_POINTS; j = j + 1)
+        current[READ_V_POINTS * i + j] = read_current_at(i, j);
+    sn_first  = read_sn(0);
+    sn_step   = read_sn(1) - read_sn(0);
+    rbl_first = read_v(0);
+    rbl_step  = read_v(1) - read_v(0);
+    prepared  = 1'b1;
+    loss      = 0.0;
+    loss      = ZERO_LOSS_V - (VDD_V - cell_line(SN_ZERO_V, VDD_V));
+    if (loss < 0.0) loss = 0.0;
+  endfunction
+
   // ---------------------------------------------------------------- read path
   // SN at the sense instant after the gated diode's boost, piecewise linear in
   // the stored level
   function automatic real sn_boosted(input real sn);
     integer i;
-    real fraction;
+    prepare();
     i = 0;
-    while (i < BOOST_POINTS - 2 && sn > boost_before(i + 1)) i = i + 1;
-    fraction = (sn - boost_before(i)) / (boost_before(i + 1) - boost_before(i));
-    return boost_after(i) + fraction * (boost_after(i + 1) - boost_after(i));
+    while (i < BOOST_POINTS - 2 && sn > boost_x[i + 1]) i = i + 1;
+    return boost_y[i] + (sn - boost_x[i]) / (boost_x[i + 1] - boost_x[i])
+                        * (boost_y[i + 1] - boost_y[i]);
   endfunction
 
   // cell read current, bilinear in boosted SN and RBL, clamped to the grid
   function automatic real read_current(input real sn, input real rbl);
     integer i, j;
     real x, y, low, high;
-    i = 0;
-    while (i < READ_SN_POINTS - 2 && sn > read_sn(i + 1)) i = i + 1;
-    j = 0;
-    while (j < READ_V_POINTS - 2 && rbl > read_v(j + 1)) j = j + 1;
-    x = (sn - read_sn(i)) / (read_sn(i + 1) - read_sn(i));
-    y = (rbl - read_v(j)) / (read_v(j + 1) - read_v(j));
+    prepare();
+    x = (sn - sn_first) / sn_step;
+    y = (rbl - rbl_first) / rbl_step;
+    i = $rtoi(x);
+    j = $rtoi(y);
+    if (x < 0.0) i = 0;
+    if (y < 0.0) j = 0;
+    if (i > READ_SN_POINTS - 2) i = READ_SN_POINTS - 2;
+    if (j > READ_V_POINTS - 2) j = READ_V_POINTS - 2;
+    x = x - i;
+    y = y - j;
     if (x < 0.0) x = 0.0;
     if (x > 1.0) x = 1.0;
     if (y < 0.0) y = 0.0;
     if (y > 1.0) y = 1.0;
-    low  = read_current_at(i, j) + y * (read_current_at(i, j + 1) - read_current_at(i, j));
-    high = read_current_at(i + 1, j) + y * (read_current_at(i + 1, j + 1) - read_current_at(i + 1, j));
+    low  = current[READ_V_POINTS * i + j]
+           + y * (current[READ_V_POINTS * i + j + 1] - current[READ_V_POINTS * i + j]);
+    high = current[READ_V_POINTS * (i + 1) + j]
+           + y * (current[READ_V_POINTS * (i + 1) + j + 1] - current[READ_V_POINTS * (i + 1) + j]);
     return low + x * (high - low);
   endfunction
 
@@ -99,15 +143,10 @@ package gamet_model_pkg;
   // What the stored 0 loses beyond its own cell current (kickback, coupling,
   // precharge tail) is taken from the drawn column's run and applied to every
   // line.
-  function automatic real column_loss();
-    real loss;
-    loss = ZERO_LOSS_V - (VDD_V - cell_line(SN_ZERO_V, VDD_V));
-    return loss > 0.0 ? loss : 0.0;
-  endfunction
-
   function automatic real line_level(input real sn, input real precharged);
     real rbl;
-    rbl = cell_line(sn, precharged) - column_loss();
+    prepare();
+    rbl = cell_line(sn, precharged) - loss;
     return rbl > 0.0 ? rbl : 0.0;
   endfunction
 
@@ -116,14 +155,13 @@ package gamet_model_pkg;
   // runs at fixed overdrives, piecewise linear and clamped at the table's ends
   function automatic real decide_time(input real overdrive);
     integer i;
-    real fraction;
+    prepare();
+    if (overdrive <= decide_x[0]) return decide_y[0];
+    if (overdrive >= decide_x[DECIDE_POINTS - 1]) return decide_y[DECIDE_POINTS - 1];
     i = 0;
-    while (i < DECIDE_POINTS - 2 && overdrive > decide_overdrive(i + 1)) i = i + 1;
-    if (overdrive <= decide_overdrive(0)) return decide_delay(0);
-    if (overdrive >= decide_overdrive(DECIDE_POINTS - 1)) return decide_delay(DECIDE_POINTS - 1);
-    fraction = (overdrive - decide_overdrive(i))
-               / (decide_overdrive(i + 1) - decide_overdrive(i));
-    return decide_delay(i) + fraction * (decide_delay(i + 1) - decide_delay(i));
+    while (i < DECIDE_POINTS - 2 && overdrive > decide_x[i + 1]) i = i + 1;
+    return decide_y[i] + (overdrive - decide_x[i]) / (decide_x[i + 1] - decide_x[i])
+                         * (decide_y[i + 1] - decide_y[i]);
   endfunction
 
   // RWL 50% to DOUT 50%
