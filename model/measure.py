@@ -55,6 +55,8 @@ def column(record, name):
 def crossing(time, signal, level, after=None, direction="either"):
     """Time of the first crossing of level after the given time, linearly
     interpolated. direction is rise, fall or either."""
+    if direction not in ("rise", "fall", "either"):
+        raise MeasureError(f"no crossing direction {direction}")
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.size < 2 or time.size != signal.size:
@@ -66,8 +68,6 @@ def crossing(time, signal, level, after=None, direction="either"):
         falling = before > 0.0 >= now
         if (direction in ("rise", "either") and rising) or \
            (direction in ("fall", "either") and falling):
-            if after is not None and time[index] < after:
-                continue
             fraction = before / (before - now)
             found = time[index - 1] + fraction * (time[index] - time[index - 1])
             if after is not None and found < after:

@@ -15,6 +15,7 @@ is how model/gamet_params_tt.svh is made from a run at tt.
 import argparse
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -53,10 +54,9 @@ def fill(template, values):
     text = (DECKS / template).read_text()
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
-    if "@" in text.replace("$&", ""):
-        leftover = [word for word in text.split() if word.startswith("@")]
-        if leftover:
-            raise BenchError(f"{template}: unfilled {leftover[0]}")
+    leftover = re.search(r"@[A-Z_]+@", text)
+    if leftover:
+        raise BenchError(f"{template}: unfilled {leftover.group(0)}")
     return text
 
 
@@ -70,10 +70,11 @@ def run_deck(name, text, folder):
     output = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice {name} exited with {result.returncode}, see {log}")
+    # ngspice only warns of an ignored line or a missing vector in batch
+    # control, so any warning fails the run.
     for line in output.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "singular matrix" in lowered \
-                or "timestep too small" in lowered:
+        if re.search(r"\b(error|warning|fatal)\b", line, re.IGNORECASE) \
+                or "timestep too small" in line.lower() or "singular matrix" in line.lower():
             raise BenchError(f"ngspice {name}: {line.strip()}")
     return output
 

@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
-# conftest.py  put the bench scripts on the import path
+# conftest.py  put the bench and model scripts on the import path
 # ---------------------------------------------------------------------------
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
