@@ -2,6 +2,7 @@
 // gamet_array.sv  real-number model of the 16 x 16 array
 // ---------------------------------------------------------------------------
 `timescale 1ns / 1ps
+// The package and its parameter include are found through -I model.
 `include "gamet_model_pkg.sv"
 
 module gamet_array #(parameter integer SEED = 1) (

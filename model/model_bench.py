@@ -8,8 +8,10 @@ model in Icarus and prints its figures as name = number lines.
 
 Usage: model_bench.py [--typical-include PATH]
 
-With --typical-include the parameter include is also written to PATH, which
-is how model/gamet_params_tt.svh is made from a run at tt.
+With --typical-include the parameter include is also written to PATH. The
+committed model/gamet_params_tt.svh is made so, with the SIGNOFF_ variables
+of a signoff run at tt (its header.spice and cells.spice) and a scratch
+SIGNOFF_DIR.
 """
 
 import argparse
@@ -33,9 +35,10 @@ DECKS = MODEL / "decks"
 THRESHOLD_LEVELS = [0.0, 0.2, 0.4, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85,
                     0.9, 0.95, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6]
 CURRENT_LEVELS = [round(0.1 * k, 2) for k in range(23)]
-# Below about 50 mV the floating input's kick decides at mid rail, so the
-# table starts at 80 mV and the model holds its end values inside it.
-SENSE_OVERDRIVES = [-0.8, -0.4, -0.15, -0.08, 0.08, 0.15, 0.4, 0.8]
+# The floating input's kick decides an overdrive of 80 mV at mid rail at ff
+# and 1.98 V, so the table starts at 150 mV and the model holds its end
+# values inside it.
+SENSE_OVERDRIVES = [-0.8, -0.6, -0.4, -0.15, 0.15, 0.4, 0.6, 0.8]
 OFFSET_SAMPLES = 8
 OFFSET_STEPS = 11
 SPREAD_CELLS = 16

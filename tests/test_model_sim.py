@@ -91,3 +91,21 @@ def test_bench_without_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main([]) == 1
+
+
+# ---------------------------------------------------------------- array interface
+def test_forced_lines_and_unsettled_reference(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    binary = tmp_path / "array.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(MODEL), "-o", str(binary),
+                    str(MODEL / "gamet_array.sv"),
+                    str(ROOT / "tests" / "cases" / "model" / "array_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True,
+                            check=True)
+    words = [line.split()[-1] for line in result.stdout.splitlines() if line.startswith("code")]
+    # forced 0 line at 1.1 V: above REF at code 8, below it at code 12 once
+    # settled, above the REF that is still rising 5 ns after a late change;
+    # cleared, the cell's own stored 0 reads 0 again
+    assert words == ["0000", "0001", "0000", "0000", "0000"]
