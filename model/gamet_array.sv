@@ -41,7 +41,8 @@ module gamet_array #(parameter integer SEED = 1) (
       write_time[index]  = 0.0;
     end
     for (index = 0; index < 4; index = index + 1)
-      offset_v[index] = OFFSET_SIGMA_V * $dist_normal(seed, 0, 1000000) / 1.0e6;
+      offset_v[index] = OFFSET_MEAN_V
+                        + OFFSET_SIGMA_V * $dist_normal(seed, 0, 1000000) / 1.0e6;
     for (index = 0; index < 16; index = index + 1) begin
       forced[index]      = 1'b0;
       forced_zero[index] = VDD_V;
@@ -153,8 +154,8 @@ module gamet_array #(parameter integer SEED = 1) (
         line_at_sense[group] = line_level(cell_sn(index, now_s()), VDD_V);
       // a stored 1 pulls RBL low
       decision[group]  = line_at_sense[group] < ref_at_sense + offset_v[group];
-      decide_ns[group] = decide_time(line_at_sense[group] - ref_at_sense
-                                     - offset_v[group]) * 1.0e9;
+      decide_ns[group] = (access_time(line_at_sense[group], ref_at_sense, offset_v[group])
+                          - CHAIN_DELAY_S) * 1.0e9;
       if (CHAIN_DELAY_S + decide_ns[group] * 1.0e-9 > last_access_s)
         last_access_s = CHAIN_DELAY_S + decide_ns[group] * 1.0e-9;
     end

@@ -151,8 +151,9 @@ package gamet_model_pkg;
   endfunction
 
   // ---------------------------------------------------------------- sense
-  // SAE 50% to DOUT 50% against INP - INN - offset, from the sense amplifier's
-  // runs at fixed overdrives, piecewise linear and clamped at the table's ends
+  // SAE 50% to DOUT 50% against INP - INN, from the drawn column's runs at
+  // fixed overdrives without mismatch, piecewise linear and clamped at the
+  // table's ends
   function automatic real decide_time(input real overdrive);
     integer i;
     prepare();
@@ -164,10 +165,11 @@ package gamet_model_pkg;
                          * (decide_y[i + 1] - decide_y[i]);
   endfunction
 
-  // RWL 50% to DOUT 50%
+  // RWL 50% to DOUT 50%. The table holds the amplifier's offset without
+  // mismatch, so only the die's part of its offset shifts the overdrive.
   function automatic real access_time(input real line, input real reference,
                                       input real offset);
-    return CHAIN_DELAY_S + decide_time(line - reference - offset);
+    return CHAIN_DELAY_S + decide_time(line - reference - (offset - OFFSET_MEAN_V));
   endfunction
 
   // ---------------------------------------------------------------- margin

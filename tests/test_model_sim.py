@@ -47,7 +47,7 @@ KNOWN = {
     "sn_one": 1.2, "sn_one_sigma": 0.0, "sn_zero": 0.0, "c_sn": 5e-15,
     "leak_ref_v": 1.0, "leak_ref_a": 1e-12, "leak_slope_v": 0.5, "leak_sigma_ln": 0.0,
     "threshold": 0.8, "c_rbl": 50e-15, "zero_loss": 0.01, "rwl_delay": 0.6e-9,
-    "chain_delay": 3e-9, "offset_sigma": 0.0, "ref_tau": 5e-9,
+    "chain_delay": 3e-9, "offset_mean": 0.0, "offset_sigma": 0.0, "ref_tau": 5e-9,
     "boost_before": [0.0, 2.0], "boost_after": [0.0, 2.0],
     "read_sn": [0.0, 1.0, 2.0, 3.0], "read_v": [0.0, 1.0, 2.0],
     "read_current": np.array([[0.0, 0.0, 0.0]] + [[1e-3, 1e-3, 1e-3]] * 3),
