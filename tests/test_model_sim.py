@@ -105,7 +105,7 @@ def test_forced_lines_and_unsettled_reference(tmp_path):
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True,
                             check=True)
     words = [line.split()[-1] for line in result.stdout.splitlines() if line.startswith("code")]
-    # forced 0 line at 1.1 V: above REF at code 8, below it at code 12 once
-    # settled, above the REF that is still rising 5 ns after a late change;
-    # cleared, the cell's own stored 0 reads 0 again
+    # The forced 0 line at 1.04 V lies above the trip point at code 8 and
+    # below it at code 12 once REF has settled, but above it 5 ns after a late
+    # change. Cleared, the cell's own stored 0 reads 0 again.
     assert words == ["0000", "0001", "0000", "0000", "0000"]

@@ -41,8 +41,9 @@ module array_tb;
     @(negedge clk);
     we  = 1'b0;
 
-    // column 0's stored 0 at 1.1 V, between REF of code 8 and code 12
-    array.set_lines(0, 1.1, 0.05);
+    // column 0's stored 0 at 1.04 V, between the trip points of code 8 and
+    // code 12 (REF less the amplifier's offset of about 57 mV)
+    array.set_lines(0, 1.04, 0.05);
     read_at(4'd8, 1'b0);
     read_at(4'd12, 1'b0);
     read_at(4'd8, 1'b0);
