@@ -1624,3 +1624,53 @@ the STBY pin as well as the latch (note 4.8), and column at tt, with WWL at
      - margin 808.66, 808.75 mV; access 5.041, 5.047 ns; offset -66.09,
        -66.09 mV
      - 0.29% of 1 LSB (stored-0 loss)
+
+9. Model
+========
+
+9.1 Gmin leakage in the retention bench
+---------------------------------------
+
+The model's leakage deck sweeps SN of one cell with WWL low and WBL at
+0 V. With ngspice's default gmin it read 2.9 pA at 1.2 V on SN at ff,
+1.62 V and 70 C, against 1.71 pA with gmin lowered, because the default
+puts about 1 pA per volt across the write device's junctions. The deck now
+lowers gmin and says so. The retention bench keeps the default, so about
+40% of its decay of 0.51 mV/us is the simulator's and not the cell's. Its
+figures err on the safe side, and the bench was left as it is.
+
+9.2 Sense offset without mismatch
+---------------------------------
+
+The first model took the sense amplifier's offset as a spread about zero,
+and its margins came out about 55 mV higher than the transistors'. The
+amplifier trips some 55 mV below REF without any mismatch (-52 to -66 mV
+over the corners in the model bench's eight samples, -54.0 to -55.8 mV in
+three samples of the offset bench at tt), the systematic offset of review
+row R24. The model now carries the mean and the spread separately, and its
+decision-time table starts 150 mV from REF on either side, because at ff
+and 1.98 V an input 80 mV below REF still read as above it.
+
+9.3 Findings of the model's block runs
+--------------------------------------
+
+Two findings of the model's block runs were not mended. The column
+bench's replica of the SAE chain is four inverters of 4 um NMOS length,
+while the decoder's chain is two inverters with NMOS lengths of 4 and
+11 um, so the column bench's sense instant need not match the macro's. The
+reference's time constant for a step from code 4 to 12 with four sense
+amplifiers on REF is 10.9 ns at ss, over the 10 ns of the architecture
+(section 4), as note 2.2 found at code 10.
+
+10. Trim logic
+==============
+
+10.1 Start ignored during a search
+----------------------------------
+
+The trim bench's restart cases pulse start again in the middle of search A
+and of search B. The controller took start only in IDLE, so the first run
+carried on and done rose 22 and 10 cycles after the second pulse, where a
+whole trim takes 30. The bench counted one failure in each case. A start
+in any state now begins a whole new trim, and a single start runs as
+before. The read bench's sequencer, which pulses start once, is unchanged.
