@@ -189,8 +189,8 @@ that drives TRIM.
    four trials of three cycles, and each trial idles one cycle after its
    code change.
 4. The controller sets TRIM to ceil((h0 + l1)/2), reads both words once at
-   that code and raises fail on any misread. done rises @@trim_cycles@@
-   cycles after start.
+   that code and raises fail on any misread. done rises 30 cycles after
+   start. A start given during a search begins a new trim.
 5. Read high_zero (h0), low_one (l1), trim and fail, and blow trim into
    the fuse register.
 
@@ -224,12 +224,36 @@ loads.
 9. Model
 ========
 
-@@model_section@@
+The real-number model (model/) holds the cell's retention decay, the read
+margin of both data under ripple, the access time from RWL to DOUT and the
+trim searches, with the equations of the architecture's sections 5.3 and
+5.4. Its parameters come from block runs on transistors at the same corner
+in the model bench: the cell's read current over SN and RBL, its leakage
+over SN with WWL low and WBL at 0 V, the written level and its spread with
+WWL at the 1.90 V VPP floor, C_SN, the gated diode's boost, C_RBL and the
+access of the extracted drawn column behind the decoder, the SAE chain
+delay, the reference's time constant, and the sense amplifier's decision
+time and offset. Each run carries 1,000 fixed-seed mismatch dies of 256
+cells, each cell with its own leakage and written level, runs the march
+over the whole array and the trim on every die in Icarus, and compares its
+access time with the extracted column's. The table gives its figures from
+the CI run of commit @@commit@@.
+
+@@model_table@@
 
 10. Trim logic
 ==============
 
-@@flow_section@@
+gamet_trim (rtl/) is synthesised and routed through the kit's stock
+OpenROAD flow on sky130hd at a 40 ns clock (flow/). The trim bench runs it
+in Icarus against the model's array on 24 fixed-seed dies with full and
+partial swings, a typical die, a dead 0 column, a dead 1 column, an
+inverted window, lines 0.01 LSB from a threshold that a read taken too
+soon after a code change would misjudge, and a start pulsed again in each
+search. The reset test counts every output bit that is unknown after
+reset. Their figures are below, from the CI run of commit @@commit@@.
+
+@@flow_table@@
 
 11. Area
 ========
