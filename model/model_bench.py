@@ -209,18 +209,6 @@ def run_spread(common, folder, sn_one):
 
 
 # ---------------------------------------------------------------- sense
-def sense_cell(k, c_rbl, extra):
-    return [f"RIN{k} in{k} sw{k} 1k",
-            f"SIN{k} sw{k} rbl{k} hold 0 hold_switch",
-            f"CRBL{k} rbl{k} 0 {c_rbl}",
-            f"XMUX{k} VDD 0 rbl{k} inp{k} VDD 0 gamet_mux_switch",
-            f"RREF{k} mid ref{k} 31k",
-            f"CREF{k} ref{k} 0 0.4p",
-            f"RSAE{k} sae_src sae{k} 100",
-            f"XSA{k} inp{k} ref{k} sae{k} out{k} VDD 0 gamet_sense_amp",
-            f"COUT{k} out{k} 0 20f"] + extra
-
-
 def run_sense(common, folder, vdd, timing):
     cells, vectors = [], ["v(sae0)"]
     for k, overdrive in enumerate(SENSE_OVERDRIVES):
