@@ -1674,3 +1674,43 @@ carried on and done rose 22 and 10 cycles after the second pulse, where a
 whole trim takes 30. The bench counted one failure in each case. A start
 in any state now begins a whole new trim, and a single start runs as
 before. The read bench's sequencer, which pulses start once, is unchanged.
+
+9.4 Step halving of the model bench
+-----------------------------------
+
+The model bench writes its decks from templates in model/decks, so
+``make step-check`` cannot halve them. The templates were halved by hand
+in a scratch copy of commit de18368 with the step-check's own deck
+function, and the bench was run at tt in both. With the cell deck at half
+its step (10 ps), ngspice stopped at the deck's last time point with a
+time step too small on the source that holds SN at 2.2 V in the
+read-current cells. It did the same with the stop moved from 50 to 50.1 ns
+and with 1 ohm in series with that source, so the cell deck's step was not
+checked and stays a listed miss. With every other deck halved and the cell
+deck as configured, the figures moved as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - As configured
+     - Halved
+   * - model access (ns)
+     - 4.445
+     - 4.457 (0.27%)
+   * - extracted column access (ns)
+     - 4.479
+     - 4.486 (0.16%)
+   * - access error (%)
+     - 0.77
+     - 0.67
+   * - retention (us)
+     - 12554
+     - 12563 (0.07%)
+   * - worst margin (mV)
+     - 777.4
+     - 777.5 (0.01%)
+   * - code spread, march errors
+     - 0, 0
+     - 0, 0
