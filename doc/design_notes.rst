@@ -1681,7 +1681,8 @@ before. The read bench's sequencer, which pulses start once, is unchanged.
 The model bench writes its decks from templates in model/decks, so
 ``make step-check`` cannot halve them. The templates were halved by hand
 in a scratch copy of commit de18368 with the step-check's own deck
-function, and the bench was run at tt in both. With the cell deck at half
+function, and the bench was run at tt there and on the same circuits as
+configured (commit 5da8941 runs the same decks). With the cell deck at half
 its step (10 ps), ngspice stopped at the deck's last time point with a
 time step too small on the source that holds SN at 2.2 V in the
 read-current cells. It did the same with the stop moved from 50 to 50.1 ns
@@ -1697,20 +1698,20 @@ deck as configured, the figures moved as below.
      - As configured
      - Halved
    * - model access (ns)
-     - 4.445
-     - 4.457 (0.27%)
+     - 4.444
+     - 4.457 (0.29%)
    * - extracted column access (ns)
-     - 4.479
-     - 4.486 (0.16%)
+     - 4.478
+     - 4.486 (0.18%)
    * - access error (%)
      - 0.77
      - 0.67
    * - retention (us)
-     - 12554
-     - 12563 (0.07%)
+     - 12553
+     - 12563 (0.08%)
    * - worst margin (mV)
-     - 777.4
-     - 777.5 (0.01%)
+     - 777.5
+     - 777.5 (0.00%)
    * - code spread, march errors
      - 0, 0
      - 0, 0
