@@ -1680,9 +1680,9 @@ before. The read bench's sequencer, which pulses start once, is unchanged.
 
 The model bench writes its decks from templates in model/decks, so
 ``make step-check`` cannot halve them. The templates were halved by hand
-in a scratch copy of commit c749ed4 with the step-check's own deck
-function, and the bench was run at tt there and, as configured, on the same
-commit. With the cell deck at half
+in a scratch copy of commit a21aaf8 with the step-check's own deck
+function, and the bench was run at tt there and, as configured, on commit
+c749ed4, whose decks and circuits are the same. With the cell deck at half
 its step (10 ps), ngspice stopped at the deck's last time point with a
 time step too small on the source that holds SN at 2.2 V in the
 read-current cells. It did the same with the stop moved from 50 to 50.1 ns
