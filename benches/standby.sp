@@ -53,6 +53,9 @@ end
 
 * the stretch row takes the higher of the two
 echo "idd_ua = $&idd_ua"
+
+* DOUT record for the post script, which checks the read before standby
+wrdata dout.dat v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0)
 shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

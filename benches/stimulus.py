@@ -198,10 +198,15 @@ STANDBY_RUNNING = 12
 
 
 def standby():
-    """A write, then standby with CLK stopped low and then running."""
+    """A write and a read, then standby with CLK stopped low and then running.
+
+    The read leaves DOUT at 0000. The sense amplifiers' output latches leak
+    more holding 0 than 1 at ff, and without a read their state is whatever
+    the operating point left.
+    """
     cycles = wake(count_standby=1)
     cycles.append(Cycle(we=1, row=0, din=checkerboard_row(0), label="write"))
-    cycles.append(Cycle(label="idle"))
+    cycles.append(Cycle(re=1, row=0, column=0, expect=0, label="read"))
     cycles.append(Cycle(stby=1, label="standby"))
     cycles.append(Cycle(stby=1, label="standby", hold=STANDBY_HOLD))
     cycles += [Cycle(stby=1, label="standby, clock running")] * STANDBY_RUNNING
