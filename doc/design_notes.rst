@@ -655,8 +655,8 @@ buffer is now a NAND of CLK and AWAKE, so CK stays low in standby and the
 latch enables stand still. Only the STBY latch's two clock inverters and
 the DIN clock gate's local phases still switch. The same run on commit
 0ac36c5 gave 3.13 uA stopped and 3.74 uA running (decoder 1.17 and
-1.50 uA, write drivers 0.83 and 1.16 uA). The standby_current stretch row
-takes the higher of the two.
+1.50 uA, write drivers 0.83 and 1.16 uA), with DOUT resting at 1111 (note
+4.11). The standby_current stretch row takes the higher of the two.
 
 4.10 Column bench word line at the VPP floor
 --------------------------------------------
@@ -666,6 +666,23 @@ measures at ss and fs. It now drives 1.90 V, the floor of the vpp_floor
 row. The worst column margin of three dies stayed at 734 mV at ss and fs
 (734.45 and 734.49 mV, ``signoff sim`` on commit 0c11766), because the
 stored 1 still pulls its line to about 0.5 mV before SAE.
+
+4.11 Standby current set by an undecided DOUT
+---------------------------------------------
+
+The CI run of commit 5da8941 gave 4.21 uA of standby current at ff with
+CLK running, where the same bench had given 3.74 uA on commit 0ac36c5.
+The standby bench read no word, so the four output latches of the sense
+amplifiers held whatever the operating point left them. Their DOUT started
+at 0.897 V, half way, and resolved to 1111 with one netlist of the
+reference's standby gate and to 0000 with the other. Two runs of the bench
+at ff that differed only in that gate, with DOUT recorded, gave 3.74 uA
+with DOUT at 1111 and 4.21 uA with DOUT at 0000 (columns 0.91 and 1.34 uA),
+so the output latches leak about 0.1 uA more each when they hold 0. The
+bench now reads word (0, 0) before standby, which leaves DOUT at 0000, and
+its post script checks that read. STBY rises in the cycle after it, so the
+read also shows that an access in that cycle completes. On commit 0a7daf7
+it gave 3.59 uA stopped and 4.21 uA running at ff.
 
 5. Macro
 ========
