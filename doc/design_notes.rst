@@ -1637,6 +1637,9 @@ the STBY pin as well as the latch (note 4.8), and column at tt, with WWL at
    * - standby at ff
      - stopped 3.1256, 3.1268 uA; running 3.7428, 3.7428 uA
      - 0.09% of 1 uA (reference share)
+   * - standby at ff, with the read of note 4.11 (commit 0a7daf7)
+     - stopped 3.5937, 3.5949 uA; running 4.2077, 4.2077 uA; errors 0, 0
+     - 0.09% of 1 uA (reference share)
    * - column at tt
      - margin 808.66, 808.75 mV; access 5.041, 5.047 ns; offset -66.09,
        -66.09 mV
