@@ -156,9 +156,9 @@ the rising edge of CLK.
      - every bench changes its inputs 0.5 ns after the edge
    * - Input setup before CLK rises
      - 39.5 ns
-     - as simulated; a shorter setup was not characterised
+     - as simulated, and a shorter setup was not characterised
    * - Read access, RWL 50% to DOUT 50%
-     - @@access_worst@@ ns at most
+     - 7.83 ns at most
      - read_access row, section 7
    * - DOUT valid after CLK rises
      - 19 ns
@@ -199,13 +199,18 @@ sense timing the stored-1 bit line is far below REF at code 0 and the
 stored-0 line far above it at code 15 when the amplifiers fire, so neither
 search misreads and every good die trims to mid rail. The pass criterion is
 therefore fail low with code 8. A die that returns any other code has a
-read path that does not reach full swing and is rejected. @@trim_evidence@@
+read path that does not reach full swing and is rejected. In the CI run of
+commit d7c6176 every die of the read bench (three a corner, transistors)
+and every one of the model's 1,000 dies at every corner trimmed to h0 = 15,
+l1 = 0 and code 8. The stored-1 line is within 3 LSB of VSS 0.69 to 1.24 ns
+after RWL, while SAE fires 2.51 to 4.76 ns after it, which is why both
+searches run to the ends of the code range.
 
 7. Electrical characteristics
 =============================
 
-The table gives every binding row of the specification at each corner
-from the CI run of commit @@commit@@ (``.ci/run``, ``signoff run`` of the
+The table gives every binding and stretch row of the specification, the
+model's agreement and the standby-entry row at each corner, from the CI run of commit d7c6176 (``.ci/run``, ``signoff run`` of the
 macro's and the drawn column's configurations). The corners are tt
 (1.80 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R
 and C), sf (1.62 V, 70 C) and fs (1.62 V, 0 C). Read rows take the worst
@@ -214,12 +219,213 @@ of three fixed-seed mismatch dies, the offset row the sigma of 30. Source
 every group with the other columns as schematics with estimated wire
 loads.
 
-@@rows_table@@
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 8 8 8 8 8 20
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Source
+   * - Checkerboard march, errors of 64 words
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Read margin after trim under ripple, worst die (mV)
+     - at least 60
+     - 800
+     - 734
+     - 833
+     - 721
+     - 734
+     - extracted
+   * - Read access, RWL to DOUT, worst die (ns)
+     - at most 10
+     - 5.10
+     - 7.83
+     - 3.80
+     - 6.77
+     - 6.37
+     - extracted
+   * - Trim balance of the 0 and 1 margins (LSB)
+     - at most 2
+     - 1.25
+     - 1.31
+     - 1.15
+     - 1.22
+     - 1.23
+     - extracted and schematic
+   * - Sense offset sigma before trim, 30 dies (mV)
+     - at most 8
+     - 3.96
+     - 3.51
+     - 5.50
+     - 3.86
+     - 3.64
+     - schematic
+   * - Stored 1 read 10 us after writing, errors
+     - 0
+     - 
+     - 
+     - 0
+     - 
+     - 
+     - extracted
+   * - Read energy per 40 ns cycle (pJ)
+     - at most 6
+     - 5.83
+     - 
+     - 
+     - 
+     - 
+     - extracted
+   * - Column margin, drawn column alone (mV)
+     - at least 60
+     - 803
+     - 734
+     - 843
+     - 719
+     - 734
+     - extracted
+   * - Model access against the column (%)
+     - at most 15
+     - 0.77
+     - 0.39
+     - 0.74
+     - 0.79
+     - 0.30
+     - model and extracted
+   * - Write and read as STBY rises, errors of 4
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Stored 1 read 100 us after writing, errors (stretch)
+     - 0
+     - 
+     - 
+     - 0
+     - 
+     - 
+     - extracted
+   * - Standby current, higher of CLK stopped and running (uA, stretch)
+     - at most 5
+     - 
+     - 
+     - 4.21
+     - 
+     - 
+     - schematic
+
+Retention runs at ff with 1.62 V and 70 C, and read energy at tt, as the
+specification states them. Every source that is marked extracted holds
+the drawn column's extracted netlist in column 4g of every group. The
+stored 1 of the trim balance is read on column 4g+1, a schematic column.
+The sense offset is that of the amplifier alone with its mux switch and a
+30 fF bit line. The drawn column's amplifier trips 44 to 122 mV below REF
+over the corners and dies of the column bench, and every margin above is
+taken less the same die's offset, so it includes that shift.
 
 8. Retention, energy and standby
 ================================
 
-@@retention_energy_standby@@
+A stored 1 is written with WWL at VPP and then holds with WWL low and
+WBL at 0 V. The retention bench writes ones to row 0 at ff, 1.62 V and
+70 C, stops CLK and reads the row after 10 us and after 100 us. The table
+gives its figures and those of the model, from the CI run of commit
+d7c6176.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - Value
+     - Source
+   * - SN after the write, WWL low (V)
+     - 1.318
+     - retention bench, schematic cell
+   * - SN after 10 us and 100 us (V)
+     - 1.313, 1.267
+     - retention bench
+   * - Reads after 10 us and 100 us, errors
+     - 0, 0
+     - retention bench, extracted column
+   * - Worst cell of 1,000 dies, time to the read threshold (us)
+     - 903
+     - model
+   * - Read threshold of SN at the worst cell (V)
+     - 0.530
+     - model bench, transistors
+
+The retention bench keeps ngspice's default gmin, which adds about 1 pA
+per volt of leakage at the storage node (design notes, note 9.1), so its
+decay errs on the safe side.
+
+Read energy is the integral of the supply current over one 40 ns read
+cycle of a checkerboard row at tt, reference included, from the energy
+bench. Its share of each supply pin is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Consumer
+     - Energy (pJ)
+   * - Row decoder, SAE chain, column decode, CLK
+     - 1.25
+   * - Reference string
+     - 1.05
+   * - Columns, bit lines, precharge, sense amplifiers
+     - 3.16
+   * - VPP generator
+     - 0.35
+   * - Write drivers and DIN clock gate
+     - 0.02
+   * - Total
+     - 5.83
+
+Standby current is taken at ff (1.98 V, 70 C) with DOUT holding 0000, the
+state whose output latches leak more, first with CLK stopped low and then
+with CLK running at 25 MHz. The decoder's clock is held in standby, so the
+running clock adds only 0.62 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Supply pin (uA)
+     - CLK stopped
+     - CLK running
+   * - VDD_DEC, decoder
+     - 1.21
+     - 1.54
+   * - VDD_WRITE, write drivers
+     - 0.83
+     - 1.16
+   * - VDD_VPP, VPP generator
+     - 0.19
+     - 0.18
+   * - VDD_REF, reference
+     - 0.02
+     - 0.00
+   * - VDD, columns
+     - 1.34
+     - 1.33
+   * - Total
+     - 3.59
+     - 4.21
 
 9. Model
 ========
@@ -237,9 +443,99 @@ time and offset. Each run carries 1,000 fixed-seed mismatch dies of 256
 cells, each cell with its own leakage and written level, runs the march
 over the whole array and the trim on every die in Icarus, and compares its
 access time with the extracted column's. The table gives its figures from
-the CI run of commit @@commit@@.
+the CI run of commit d7c6176.
 
-@@model_table@@
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Access, RWL to DOUT, model (ns)
+     - 4.444
+     - 6.710
+     - 3.340
+     - 5.823
+     - 5.450
+   * - Access, extracted column (ns)
+     - 4.478
+     - 6.736
+     - 3.365
+     - 5.869
+     - 5.467
+   * - Access error (%)
+     - 0.77
+     - 0.39
+     - 0.74
+     - 0.79
+     - 0.30
+   * - Worst margin under ripple, 1,000 dies (mV)
+     - 777.5
+     - 692.3
+     - 854.6
+     - 695.9
+     - 692.3
+   * - Trimmed code, every die
+     - 8
+     - 8
+     - 8
+     - 8
+     - 8
+   * - March errors of 64 words
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Retention of the worst cell (us)
+     - 12553
+     - 110692
+     - 904
+     - 525
+     - 236907
+   * - Written SN, WWL at 1.90 V (V)
+     - 1.142
+     - 1.096
+     - 1.197
+     - 1.211
+     - 1.079
+   * - SAE chain delay (ns)
+     - 3.561
+     - 5.126
+     - 2.727
+     - 4.683
+     - 4.127
+   * - C_SN, C_RBL (fF)
+     - 5.58, 85.6
+     - 5.41, 86.7
+     - 5.67, 84.2
+     - 5.65, 84.2
+     - 5.32, 86.8
+   * - Sense offset, mean and sigma of 8 (mV)
+     - -57.1, 3.06
+     - -53.2, 2.47
+     - -66.2, 4.00
+     - -52.1, 2.94
+     - -54.0, 2.40
+   * - REF time constant (ns)
+     - 6.86
+     - 10.90
+     - 5.32
+     - 7.42
+     - 8.74
+
+The model's worst margin is taken over 1,000 dies at the corner's own
+supply, against three dies in the read bench, and puts the low half of the
+ripple on every stored 0. At ff with 1.62 V and 70 C,
+the conditions of the retention row, the model gives a retention of
+903 us for its worst cell (the model_retention row, at least 100 us), an
+access error of 0.74% and a worst margin of 691.6 mV. The model's offset
+comes from eight fixed-seed amplifiers a corner, not from the 30 of the
+offset row.
 
 10. Trim logic
 ==============
@@ -251,16 +547,101 @@ partial swings, a typical die, a dead 0 column, a dead 1 column, an
 inverted window, lines 0.01 LSB from a threshold that a read taken too
 soon after a code change would misjudge, and a start pulsed again in each
 search. The reset test counts every output bit that is unknown after
-reset. Their figures are below, from the CI run of commit @@commit@@.
+reset. Their figures are below, from the CI run of commit d7c6176.
 
-@@flow_table@@
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Row
+   * - Trim bench failures, 31 cases
+     - 0
+     - trim_bench
+   * - Unknown outputs after reset
+     - 0
+     - trim_reset
+   * - Routed DRC violations
+     - 0
+     - trim_routed
+   * - Worst slack at ss_100C_1v60, 5% derate (ns)
+     - 0.808 (hold), setup 13.85
+     - trim_slack_slow
+   * - Worst slack at ff_n40C_1v95, 5% derate (ns)
+     - 0.126 (hold), setup 18.07
+     - trim_slack_fast
+   * - Standard cells, taps and repair buffers included
+     - 288
+     - 
+   * - Core area (um2)
+     - 5507
+     - 
+
+The SDC budgets 30% of the period for start, rst_n and every output, 50%
+for DOUT, and holds every output 0.5 ns past the edge, the macro's input
+hold. The flow's own LVS and a KLayout DRC of its GDS were not run.
 
 11. Area
 ========
 
-Area is reported only. @@area@@
+Area is reported only. The drawn column, with 16 cells, the
+precharge, one mux switch and the sense amplifier, measures 22.15 x
+97.36 um (2156.4 um2, reported by signoff from the layout). Four columns
+share one sense amplifier in 22.84 um, so the array with its sense
+amplifiers takes about 8,900 um2. The blocks that are not drawn are
+estimated from their netlists by doc/area_estimate.py, which scales each
+block's transistor area by the drawn column's own packing (10.3 times its
+transistor area) and adds resistors, MIM capacitors and bipolars at their
+drawn size with spacing. It gives the figures below, a rough estimate that
+no layout has checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Block
+     - Estimated area (um2)
+   * - Array and sense amplifiers, from the drawn column
+     - 8,895
+   * - Row decoder with VPP word-line drivers
+     - 14,604
+   * - VPP generator
+     - 6,121
+   * - Reference
+     - 9,521
+   * - 16 write drivers
+     - 4,000
+   * - DIN clock gate
+     - 234
+   * - Macro
+     - 43,374
+
+The trim controller takes 5,507 um2 of core in the stock flow, outside
+the macro.
 
 12. Curves
 ==========
 
-@@curves@@
+The curves below are made by committed scripts from the benches' own
+outputs of the CI run of commit d7c6176.
+
+.. figure:: gamet_margin_phases.png
+
+   Worst read margin, less the die's offset, of each datum at each of the
+   eight ripple phases and each corner, over the three dies of the read
+   bench (extracted column, doc/plot_margin.py).
+
+.. figure:: model_retention.png
+
+   SN of the model's worst cell of 1,000 dies after a written 1 at ff,
+   1.62 V and 70 C, with the read threshold (model, doc/plot_model.py).
+
+.. figure:: model_trim.png
+
+   h0, l1 and the trimmed code over the model's 1,000 dies at ff, 1.62 V
+   and 70 C (model, doc/plot_model.py).
+
+.. figure:: gamet_column_layout.png
+
+   The drawn column, 22.15 x 97.36 um (layout, doc/plot_layout.py).

@@ -1029,6 +1029,20 @@ standby bench then gave 3.01 uA (decoder 1.13 uA, write drivers 0.83 uA,
 VPP generator 0.12 uA, reference 0.01 uA, columns 0.91 uA), so the stretch
 row is met on the schematic.
 
+5.9 Trim balance of redrawn dies
+--------------------------------
+
+The CI run of commit 5da8941 gave a worst trim balance of 1.15 to 1.31 LSB
+over the corners (1.25 LSB at tt), where the run of commit ab54f49 had
+given 1.00 to 1.15 LSB. The read bench at tt without mismatch gave
+1.066 LSB on commit 5da8941 against 1.057 LSB on commit 4690cd2,
+so the circuit's own balance did not move. The dies of a corner are drawn
+with fixed seeds over the devices in netlist order, and the decoder gained
+its STBY clock inverters, the clock NAND and the SLEEP gate, so each device
+after them takes another draw and the three dies are new ones. That is the
+likely cause, and it was not traced device by device. The largest balance,
+1.31 LSB at ss, keeps 0.69 LSB to the 2 LSB limit.
+
 6. Drawn column
 ===============
 

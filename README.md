@@ -40,35 +40,46 @@ drives DOUT[g], and CS selects column 4g+CS in every group.
 
 ## 2. Results
 
-The table below gives every locked row at every corner, as the benches
-printed it in the whole `signoff run` of `.ci/run` on a fresh clone of
-commit ab54f49 (8 cores). Read rows hold three fixed-seed dies at each
-corner, the offset row 30. The margin and access rows run on the extracted
-drawn column (column 4g of every group) with the other 15 columns as
-schematics with estimated wire loads. Every other row is from the
-schematic, with the drawn column extracted wherever the bench places it.
-Signoff's own table prints "met on the schematic" for the rows of the
-macro's configuration, which is of kind models. The cells file of each of
-their runs holds the extracted gamet_column (592 parasitic capacitors in
-the read run of tt, die 1).
+The tables below give every row at every corner as the benches printed it
+in the whole `signoff run` of `.ci/run` on a fresh clone of commit d7c6176
+(8 cores). Both configurations ended SIGNOFF PASS, and signoff/pending is
+empty. Read rows hold three fixed-seed dies at each corner, the offset row
+30. The margin and access rows run on the extracted drawn column (column
+4g of every group) with the other 15 columns as schematics with estimated
+wire loads. Every other transistor row is from the schematic, with the
+drawn column extracted wherever the bench places it. Signoff's own table
+prints "met on the schematic" for the rows of the macro's configuration,
+which is of kind models. The model rows come from the real-number model,
+whose parameters the model bench takes from block runs at the same corner.
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
 | march_typical, march (errors of 64 words) | 0 | 0 | 0 | 0 | 0 | 0 | march bench, extracted column |
-| read_margin, worst die (mV) | at least 60 | 801 | 738 | 834 | 717 | 732 | read bench, extracted column |
-| read_access, worst die (ns) | at most 10 | 5.13 | 7.86 | 3.81 | 6.78 | 6.40 | read bench, extracted column |
-| trim_balance, worst die (LSB) | at most 2 | 1.08 | 1.15 | 1.00 | 1.05 | 1.07 | read bench, column 4g extracted, 4g+1 schematic |
+| read_margin, worst die (mV) | at least 60 | 800 | 734 | 833 | 721 | 734 | read bench, extracted column |
+| read_access, worst die (ns) | at most 10 | 5.10 | 7.83 | 3.80 | 6.77 | 6.37 | read bench, extracted column |
+| trim_balance, worst die (LSB) | at most 2 | 1.25 | 1.31 | 1.15 | 1.22 | 1.23 | read bench, column 4g extracted, 4g+1 schematic |
 | sense_offset, sigma of 30 (mV) | at most 8 | 3.96 | 3.51 | 5.50 | 3.86 | 3.64 | offset bench, schematic |
 | retention, errors at 10 us | 0 | | | 0 (1.62 V, 70 C) | | | retention bench |
 | read_energy (pJ) | at most 6 | 5.83 | | | | | energy bench, extracted column |
+| model_access, error (%) | at most 15 | 0.77 | 0.39 | 0.74 | 0.79 | 0.30 | model bench, model against the extracted column |
+| trim_bench, failures | 0 | 0 | | | | | trim_rtl bench, RTL on the model's array |
+| trim_reset, unknown outputs | 0 | 0 | | | | | trim_rtl bench, Icarus |
+| trim_routed, DRC violations | 0 | 0 | | | | | trim_flow, routed sky130hd |
+| trim_slack_slow, 5% derate (ns) | at least 0 | 0.808 | | | | | trim_flow, ss_100C_1v60 |
+| trim_slack_fast, 5% derate (ns) | at least 0 | 0.126 | | | | | trim_flow, ff_n40C_1v95 |
 | retention_100us, stretch | 0 | | | 0 (1.62 V, 70 C) | | | retention bench |
-| standby_current, stretch (uA) | at most 5 | | | 3.50 | | | standby bench |
+| standby_current, stretch (uA) | at most 5 | | | 4.21 | | | standby bench, higher of CLK stopped and running |
 
-Every locked row is met. The model access, the trim logic's bench and flow,
-and every part not yet built stand in signoff/pending.
+Every locked row is met, and so are both stretch rows. The trim balance
+rose from 1.00 to 1.15 LSB at the corners of the run of commit ab54f49 to
+1.15 to 1.31 LSB here. The die without mismatch is unchanged at tt (1.066
+against 1.057 LSB), and the decoder gained devices, which changes which
+mismatch draw each device of the netlist takes, so the three dies are not
+the earlier ones (design notes, note 5.9).
 
 The drawn column's own configuration, signoff/column.toml, holds the row
-below on the extracted column alone, from the same CI run.
+below on the extracted column alone, from the same CI run, with WWL driven
+at 1.90 V, the floor of the vpp_floor row.
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
@@ -78,6 +89,8 @@ The project's own rows, from the same run, are below.
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
+| stby_entry, errors of 4 reads | 0 | 0 | 0 | 0 | 0 | 0 | stby_entry bench, extracted column |
+| model_retention, worst cell of 1,000 dies (us) | at least 100 | | | 903 (1.62 V, 70 C) | | | model bench, model |
 | sense_range, slowest decision over codes 0 to 15 and both data (ns) | at most 4 | 0.55 | 0.81 | 0.41 | 0.72 | 0.67 | sense_range bench, schematic |
 | sense_range_errors | 0 | 0 | 0 | 0 | 0 | 0 | sense_range bench, schematic |
 | address (errors of 20 words) | 0 | 0 | | | | | address bench, extracted column |
@@ -85,63 +98,89 @@ The project's own rows, from the same run, are below.
 | wwl_peak (V) | at most 2.15 | 2.076 | 2.085 | 2.075 | 2.060 | 2.089 | vpp bench, schematic |
 | vpp_floor (V) | at least 1.90 | 2.037 | 1.943 | 2.047 | 1.954 | 1.940 | vpp bench, schematic |
 | vpp_overshoot (mV) | at most 60 | 13.5 | 13.7 | 4.7 | 13.3 | 22.9 | vpp bench, schematic |
-| vpp_startup (ns) | at most 80 | 47.7 | 77.1 | 40.1 | 58.2 | 58.2 | vpp bench, schematic |
+| vpp_startup (ns) | at most 80 | 47.7 | 77.1 | 40.0 | 58.2 | 58.2 | vpp bench, schematic |
 | vpp_wake (ns) | at most 80 | 35.0 | 45.2 | 39.3 | 51.7 | 37.0 | vpp bench, schematic |
+
+The read bench prints each die's trim result and its sense timing. Every
+die at every corner trimmed to h0 = 15, l1 = 0 and code 8. The table gives
+the time from RWL 50% until the stored-1 bit line is within 3 LSB of VSS,
+against the time from RWL 50% to SAE 50%, over the three dies.
+
+| Figure (ns) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| stored 1 within 3 LSB of VSS | 0.82 to 0.91 | 1.12 to 1.24 | 0.69 to 0.76 | 0.96 to 1.01 | 1.04 to 1.18 |
+| SAE after RWL | 3.23 to 3.34 | 4.57 to 4.76 | 2.51 to 2.58 | 4.16 to 4.32 | 3.64 to 3.80 |
 
 The march prints the figures below over the whole macro, and the vpp bench
 the last two, from the same run.
 
 | Figure | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|
-| VPP peak over the whole run (V) | 2.083 | 2.068 | 2.082 | 2.052 | 2.088 | march bench |
-| WWL peak over the whole run (V) | 2.088 | 2.069 | 2.093 | 2.053 | 2.089 | march bench |
-| Largest gate-oxide voltage of the cells (V) | 2.088 | 2.069 | 2.092 | 2.053 | 2.089 | march bench, columns 1 and 2 of group 0 |
-| Lowest VPP inside the write pulses (V) | 2.034 | 2.009 | 2.041 | 2.012 | 2.034 | march bench |
-| Boost delay after AWAKE (ns) | 48.0 | 61.1 | 37.5 | 43.3 | 57.0 | vpp bench |
+| VPP peak over the whole run (V) | 2.081 | 2.070 | 2.079 | 2.056 | 2.089 | march bench |
+| WWL peak over the whole run (V) | 2.083 | 2.070 | 2.092 | 2.057 | 2.090 | march bench |
+| Largest gate-oxide voltage of the cells (V) | 2.083 | 2.070 | 2.091 | 2.057 | 2.090 | march bench, columns 1 and 2 of group 0 |
+| Lowest VPP inside the write pulses (V) | 2.034 | 2.006 | 2.041 | 2.012 | 2.037 | march bench |
 | VPP peak of a write in the wake cycle (V) | 1.81 | 1.63 | 2.04 | 1.62 | 1.62 | vpp bench |
+| VPP reference within 1% after AWAKE (ns) | 35.0 | 45.2 | 39.3 | 51.7 | 37.0 | vpp bench |
 
 The VPP generator's reference is a bandgap near 1.2 V. While awake it
-draws 4.1 to 6.5 uA (4.9 uA at tt, 0.35 pJ of the read cycle), 0.02 to
-0.19 uA in standby, and it is within 1% of its level 35 to 52 ns after
-AWAKE rises (vpp bench). The boost stays off for 37 to 61 ns after AWAKE
-rises, so a write in the cycle that clears STBY runs unboosted and never
-meets the bandgap's start-up overshoot. Reads and writes must still wait
-for the wake-up time of two cycles.
+draws 4.1 to 6.5 uA (4.9 uA at tt, 0.35 pJ of the read cycle) and 0.02 to
+0.19 uA in standby. The boost stays off for 37 to 61 ns after AWAKE rises,
+so a write in the cycle that clears STBY runs unboosted and never meets
+the bandgap's start-up overshoot. Reads and writes must still wait for the
+wake-up time of two cycles.
 
 The read energy of 5.83 pJ at tt divides into the decoder (1.25 pJ), the
 reference (1.05 pJ), the write drivers (0.02 pJ), the VPP generator
-(0.35 pJ) and the columns with their sense amplifiers (3.17 pJ), from the
-supply pins of the same transient. The standby current of 3.50 uA at ff divides into
-the decoder (1.13 uA), the write drivers (0.83 uA), the VPP generator
-(0.19 uA), the reference (0.01 uA) and the columns (1.34 uA).
+(0.35 pJ) and the columns with their sense amplifiers (3.16 pJ), from the
+supply pins of the same transient.
 
 | Consumer | Plan budget (pJ) | Measured (pJ) |
 |---|---|---|
 | Row decoder, SAE chain, column decode, CLK | 0.60 | 1.25 |
 | Reference string | 2.03 | 1.05 |
-| Columns: bit lines, RWL loads, precharge, sense amplifiers | 1.78 | 3.17 |
+| Columns: bit lines, RWL loads, precharge, sense amplifiers | 1.78 | 3.16 |
 | Write drivers and DIN clock gate | | 0.02 |
 | VPP generator | | 0.35 |
 | Total | 4.41, limit 6 | 5.83 |
+
+The standby bench reads word (0, 0) before standby, so DOUT rests at 0000,
+the state whose output latches leak more, and then holds standby with CLK
+stopped low and with CLK running at 25 MHz. The decoder's clock is held in
+standby, so the running clock costs only the STBY latch's clock and the
+DIN clock gate's local phases. Its figures at ff are below.
+
+| Supply pin (uA) | CLK stopped | CLK running |
+|---|---|---|
+| VDD_DEC, decoder | 1.21 | 1.54 |
+| VDD_WRITE, write drivers and DIN clock gate | 0.83 | 1.16 |
+| VDD_VPP, VPP generator | 0.19 | 0.18 |
+| VDD_REF, reference | 0.02 | 0.00 |
+| VDD, columns and sense amplifiers | 1.34 | 1.33 |
+| Total | 3.59 | 4.21 |
+
+The model's own figures, from the same run, are in the datasheet
+(doc/datasheet.rst, section 9). Its access time lies within 0.8% of the
+extracted column's at every corner, its worst cell of 1,000 dies keeps a
+stored 1 for 903 us at ff, 1.62 V and 70 C, and every one of its dies trims
+to code 8 at every corner.
 
 The CPU time of one run is given below, as the benches printed it in that
 CI run with all eight cores busy.
 
 | Bench | CPU time of one run |
 |---|---|
-| march, whole macro, one corner | 564 to 583 CPU-seconds |
-| read, one die | 508 to 606 CPU-seconds, 560 on average |
-| address, tt | 369 CPU-seconds |
-| vpp, one corner | 208 to 238 CPU-seconds |
-| energy, retention, standby | 140, 325 and 79 CPU-seconds |
+| march, whole macro, one corner | 492 to 526 CPU-seconds |
+| read, one die | 430 to 504 CPU-seconds |
+| address, tt | 257 CPU-seconds |
+| vpp, one corner | 130 to 146 CPU-seconds |
+| stby_entry, one corner | 94 to 102 CPU-seconds |
+| model, one corner | 102 to 132 CPU-seconds |
+| trim_flow | 132 CPU-seconds, 105 s of wall time |
+| energy, retention, standby | 97, 254 and 70 CPU-seconds |
 
-The whole CI run took 34.5 minutes on 8 cores (223 CPU-minutes of
-benches), with nothing else running, inside the 35 minutes of the plan
-with little to spare. The run of commit 5291b42 took 25.4 minutes. Benches
-whose circuits have not changed since then took 45 to 50% more CPU time
-in this run (sense_range 29 to 42 CPU-seconds over five corners, the
-column bench 25 to 37 per die), so most of the rise is the machine's
-(design notes, note 1.10).
+The whole CI run took @@ci_minutes@@ minutes on 8 cores, with nothing
+else running, inside the 35 minutes of the plan.
 
 ## 3. Blocks
 
