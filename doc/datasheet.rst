@@ -210,14 +210,14 @@ searches run to the ends of the code range.
 =============================
 
 The table gives every binding and stretch row of the specification, the
-model's agreement and the standby-entry row at each corner, from the CI run of commit d7c6176 (``.ci/run``, ``signoff run`` of the
-macro's and the drawn column's configurations). The corners are tt
-(1.80 V, 27 C), ss (1.62 V, 0 C, high R and C), ff (1.98 V, 70 C, low R
-and C), sf (1.62 V, 70 C) and fs (1.62 V, 0 C). Read rows take the worst
-of three fixed-seed mismatch dies, the offset row the sigma of 30. Source
-"extracted" means the drawn column's extracted netlist in column 4g of
-every group with the other columns as schematics with estimated wire
-loads.
+model's agreement and the standby-entry row at each corner, from the CI run
+of commit d7c6176 (``.ci/run``, ``signoff run`` of the macro's and the
+drawn column's configurations). The corners are tt (1.80 V, 27 C), ss (1.62
+V, 0 C, high R and C), ff (1.98 V, 70 C, low R and C), sf (1.62 V, 70 C)
+and fs (1.62 V, 0 C). Read rows take the worst of three fixed-seed mismatch
+dies, the offset row the sigma of 30. Source "extracted" means the drawn
+column's extracted netlist in column 4g of every group with the other
+columns as schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
