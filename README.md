@@ -270,4 +270,13 @@ design notes:
 | `make crossings` | each block's shortest bench and the march at four crossings beyond the locked corners (benches/crossings.toml) |
 
 `make sim` runs the march of the whole macro at the typical corner alone,
-and `make layout` draws the column.
+`make layout` draws the column and `make trim-flow` runs the trim
+controller's flow script on its own. The model bench's decks are written
+from templates in model/decks, which `make step-check` does not halve, and
+their step halving is recorded by hand in the design notes (note 9.4).
+
+The datasheet's plots are made from the run folders of a whole
+`signoff run` by `python3 doc/plot_margin.py build/signoff/gamet/spec` and
+`python3 doc/plot_model.py build/signoff/gamet/spec/model/ff_temp_70_vdd_1.62
+doc`, which need matplotlib, and its area estimate by
+`python3 doc/area_estimate.py`.
