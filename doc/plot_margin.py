@@ -87,7 +87,7 @@ def main(argv):
     axes.axhline(60, color="black", linewidth=1)
     axes.set_xlabel("ripple phase against the precharge (ns)")
     axes.set_ylabel("worst margin less offset (mV)")
-    axes.set_ylim(0, 900)
+    axes.set_ylim(0, 1000)
     axes.legend(fontsize=6, ncol=5, loc="lower center")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

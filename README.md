@@ -170,17 +170,19 @@ CI run with all eight cores busy.
 
 | Bench | CPU time of one run |
 |---|---|
-| march, whole macro, one corner | 492 to 526 CPU-seconds |
-| read, one die | 430 to 504 CPU-seconds |
-| address, tt | 257 CPU-seconds |
-| vpp, one corner | 130 to 146 CPU-seconds |
-| stby_entry, one corner | 94 to 102 CPU-seconds |
-| model, one corner | 102 to 132 CPU-seconds |
-| trim_flow | 132 CPU-seconds, 105 s of wall time |
-| energy, retention, standby | 97, 254 and 70 CPU-seconds |
+| march, whole macro, one corner | 531 to 569 CPU-seconds |
+| read, one die | 338 to 515 CPU-seconds |
+| address, tt | 189 CPU-seconds |
+| vpp, one corner | 96 to 113 CPU-seconds |
+| stby_entry, one corner | 66 to 72 CPU-seconds |
+| model, one corner | 88 to 96 CPU-seconds |
+| trim_flow | 111 CPU-seconds, 88 s of wall time |
+| energy, retention, standby | 78, 197 and 75 CPU-seconds |
 
-The whole CI run took @@ci_minutes@@ minutes on 8 cores, with nothing
-else running, inside the 35 minutes of the plan.
+The whole CI run took 29.8 minutes on 8 cores, with nothing else running,
+inside the 35 minutes of the plan (signoff's spec check 1501 s, its fault
+check 168 s). The run before it, of commit 5da8941, took 32.8 minutes with
+the same figures but for the standby current (design notes, note 4.11).
 
 ## 3. Blocks
 
