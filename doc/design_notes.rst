@@ -209,6 +209,16 @@ five corners), more than that, with its added write and delay. The run is
 inside 35 minutes with little to spare, and the next additions to CI need
 the time taken back.
 
+1.11 A comparison taken as a file redirection
+---------------------------------------------
+
+The read bench's first sum of the trim result used ``>`` inside a ``let``
+line. ngspice's control language takes ``>`` on a command line as an output
+redirection, so the line wrote a file named after the rest of the
+expression and gave an empty value, which a small deck in a scratch folder
+showed before the read bench was run. The sums now use ``gt``, and ``if``
+lines, which ngspice parses as expressions, keep ``>``.
+
 2. Reference
 ============
 

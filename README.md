@@ -31,11 +31,11 @@ drives DOUT[g], and CS selects column 4g+CS in every group.
    |  PRE_B, SAE, SEL     |      | columns 4g+1..4g+3: gamet_bitline    |
    +--+---+------+----+---+      +---+--------+--------+--------+-------+
       |   |      |    |             RBL0     RBL1     RBL2     RBL3  (per group)
-      |   |      |    +-- VPP <-- gamet_vpp (bootstrap, clamp)
+      |   |      |    +-- VPP <-- gamet_vpp (bootstrap, regulator)
       |   |      +-- SEL, SEL_B --> mux switches --> MUXOUT of the group
       |   +------- SAE -----------> gamet_sense_amp x4 (one in each drawn column) --> DOUT[3:0]
     PRE_B                                                     ^ INN
-   TRIM[3:0], STBY --> gamet_reference (res_high_po string, tap tree, MIM) --> REF
+   TRIM[3:0], SLEEP --> gamet_reference (res_high_po string, tap tree, MIM) --> REF
 ```
 
 ## 2. Results
