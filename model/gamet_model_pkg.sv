@@ -3,7 +3,9 @@
 // ---------------------------------------------------------------------------
 // Times are in seconds and levels in volts. The corner's parameters come from
 // the include that the model bench writes from its block runs; without
-// GAMET_CORNER_PARAMS the committed typical-corner include is used.
+// GAMET_CORNER_PARAMS the committed typical-corner include is used, and with
+// GAMET_SF_PARAMS the committed include of sf at 1.62 V and 70 C, where
+// retention is the shortest.
 `ifndef GAMET_MODEL_PKG
 `define GAMET_MODEL_PKG
 
@@ -11,6 +13,8 @@ package gamet_model_pkg;
 
 `ifdef GAMET_CORNER_PARAMS
   `include "gamet_params_corner.svh"
+`elsif GAMET_SF_PARAMS
+  `include "gamet_params_sf.svh"
 `else
   `include "gamet_params_tt.svh"
 `endif

@@ -8,10 +8,14 @@ model in Icarus and prints its figures as name = number lines.
 
 Usage: model_bench.py
        model_bench.py --typical-from RUN_FOLDER
+       model_bench.py --refresh-from RUN_FOLDER
 
 The second form writes model/gamet_params_tt.svh from the include of a run
 at tt (build/signoff/NAME/spec/model/tt after `signoff sim ... model
---corner tt`).
+--corner tt`). The third writes model/gamet_params_sf.svh, the corner
+whose retention is the shortest, from a run at sf, 1.62 V and 70 C (`signoff
+sim ... model --corner sf --at vdd=1.62 --at temp=70`); the refresh
+sequencer's bench runs against it.
 """
 
 import argparse
@@ -437,10 +441,16 @@ def environment():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--typical-from", type=pathlib.Path)
+    parser.add_argument("--refresh-from", type=pathlib.Path)
     args = parser.parse_args(argv)
-    if args.typical_from:
+    if args.typical_from or args.refresh_from:
         try:
-            typical_include(args.typical_from, MODEL / "gamet_params_tt.svh")
+            if args.typical_from:
+                copy_include(args.typical_from, "tt", "1.80 V, 27 C",
+                             MODEL / "gamet_params_tt.svh")
+            if args.refresh_from:
+                copy_include(args.refresh_from, "sf", "1.62 V, 70 C",
+                             MODEL / "gamet_params_sf.svh")
         except (BenchError, OSError) as failure:
             print(f"model: {failure}", file=sys.stderr)
             return 1
@@ -516,10 +526,10 @@ def main(argv=None):
     return 0
 
 
-def typical_include(folder, path):
+def copy_include(folder, corner, conditions, path):
     text = (folder / "gamet_params_corner.svh").read_text()
-    if "at the tt corner" not in text or "// tt (1.80 V, 27 C)" not in text:
-        raise BenchError(f"{folder} is not a run at tt, 1.80 V and 27 C")
+    if f"at the {corner} corner" not in text or f"// {corner} ({conditions})" not in text:
+        raise BenchError(f"{folder} is not a run at {corner}, {conditions}")
     path.write_text(text.replace("gamet_params_corner.svh", path.name, 1))
 
 
