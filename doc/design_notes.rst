@@ -1759,3 +1759,38 @@ deck as configured, the figures moved as below.
    * - code spread, march errors
      - 0, 0
      - 0, 0
+
+11. Refresh sequencer
+=====================
+
+11.1 STBY raised in the cycle of an access
+------------------------------------------
+
+The first run of the refresh bench counted 171 to 194 STBY rises a die
+inside the cycle of an access that the macro had taken at the edge before.
+A burst from standby set STBY again at the edge at which the macro takes
+the write-back, which is the case of review finding R26, and a CPU that
+asked for standby right after a read or a write got STBY at the edge that
+took its access. The macro latches STBY at the edge, so the model lost no
+data, but the architecture (section 9.1) has STBY rise only after the
+write-back's cycle. The burst now returns to OPEN after its write-back, and
+OPEN enters standby only at an edge where WE and RE are low, so STBY rises
+one cycle after the last access's cycle.
+
+11.2 CPU's DOUT lost at standby entry
+-------------------------------------
+
+The same run counted 35 to 50 CPU reads a die whose cpu_dout was wrong
+when the CPU sampled it, and each of them changed later (replaced). A CPU
+that read and then asked for standby at once sent the sequencer to SLEEP
+at the edge after the read, where its clock stops, so cpu_dout was loaded
+only at the next wake-up. The fix of note 11.1 keeps the sequencer awake
+for the edge that loads cpu_dout.
+
+11.3 Unknown count from known signals
+-------------------------------------
+
+The refresh bench first counted unknown pins while every pin was 0 or 1.
+Icarus 13 can return 1 from ``$isunknown`` of a concatenation of known
+bits, as a module of a few lines shows. The bench now tests each bit
+against 0 and 1.

@@ -236,8 +236,10 @@ module gamet_refresh #(
               ready  <= !hold && !cpu_stby;
             end
 
-            // standby only in a cycle without an access
-            if (cpu_stby && !accept && !hold) begin
+            // STBY rises only after the cycle of the access that the macro
+            // takes at this edge. That edge also loads a CPU read's DOUT,
+            // which a stopped core clock would miss.
+            if (cpu_stby && !accept && !hold && !we && !re) begin
               state <= SLEEP;
               stby  <= 1'b1;
               ready <= 1'b0;
@@ -297,22 +299,13 @@ module gamet_refresh #(
           end
         end
 
-        // STBY rises again only after the write-back's cycle
+        // The macro writes the row in the cycle after this edge, so a burst
+        // from standby returns to it through OPEN one edge later.
         WRITE: begin
           if (!row_is_test)
             row_pointer <= row_pointer + 4'd1;
-          if (from_sleep && cpu_stby && !hold) begin
-            state <= SLEEP;
-            stby  <= 1'b1;
-            ready <= 1'b0;
-          end else if (from_sleep) begin
-            // the CPU left standby during the burst and REF is awake
-            state <= OPEN;
-            ready <= !hold;
-          end else begin
-            state <= OPEN;
-            ready <= !hold && !cpu_stby;
-          end
+          state      <= OPEN;
+          ready      <= !hold && !cpu_stby;
           from_sleep <= 1'b0;
         end
 
