@@ -242,6 +242,21 @@ end
 echo "vpp_min_v = $&vpp_min_v"
 echo "vpp_overshoot_mv = $&vpp_overshoot_mv"
 
+* after each write, from CLK's fall to the next rising edge
+let vpp_after_write_v = 10
+let vpp_after_write_dip_mv = -1000
+let below_vdd = v(VDD) - v(VPP)
+foreach edge 180 260 300 340 380 840 900 940
+  let start = $edge * 1e-9 + 20e-9
+  let stop = $edge * 1e-9 + 40e-9
+  meas tran low min v(VPP) from=$&start to=$&stop
+  meas tran dip max below_vdd from=$&start to=$&stop
+  let vpp_after_write_v = min(vpp_after_write_v, low)
+  let vpp_after_write_dip_mv = max(vpp_after_write_dip_mv, dip * 1e3)
+end
+echo "vpp_after_write_v = $&vpp_after_write_v"
+echo "vpp_after_write_dip_mv = $&vpp_after_write_dip_mv"
+
 * reference within 1% after AWAKE rises, from the supply ramp and from standby
 meas tran ref_awake find v(xvpp.ref) at=480n
 meas tran ref_woken find v(xvpp.ref) at=1000n

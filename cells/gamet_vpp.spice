@@ -128,7 +128,10 @@ XNRD    RDS     AWAKE_B VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 a
 XIRD1   RDS     RDY_B   VDD VSS gamet_vpp_inv
 XIRD2   RDY_B   READY   VDD VSS gamet_vpp_inv
 XIW2    WRITE_B ON      VDD VSS gamet_vpp_inv wn=0.84 wp=1.68
-XIW3    ON      ON_B    VDD VSS gamet_vpp_inv
+* The loop and its bottom-plate driver stay on until PGN shows the switch
+* on, so that the plate is held while PG falls.
+XHLD    ON      SWOFF   ONL_B   VDD VSS gamet_vpp_nor2 wn=1.68 wp=3.36
+XIW3    ONL_B   ONL     VDD VSS gamet_vpp_inv wn=0.84 wp=1.68
 XSD1    ON      SD1     VDD VSS gamet_vpp_inv
 XSD2    SD1     SOFF    VDD VSS gamet_vpp_inv
 
@@ -149,7 +152,10 @@ XRSI    RST     RST_B   VDD VSS gamet_vpp_inv
 * through the bootstrap capacitor, a floating bottom plate 0.12 V below VSS.
 XRD3    RST_B   RD1     VDD VSS gamet_vpp_inv
 XRD4    RD1     RD2     VDD VSS gamet_vpp_inv
-XBRS    RD2     ON      BRS     VDD VSS gamet_vpp_nand2
+* The plate falls only once PGN shows the precharge switch on. Falling
+* first, it pulled VPP 0.4 V below VDD and forward-biased the switch's
+* source into its well.
+XBRS    RD2     SWOFF   BRS     VDD VSS gamet_vpp_nand2
 
 * reference and its buffer
 XBG     AWAKE   AWAKE_B REF NB  VDD VSS gamet_vpp_bandgap
@@ -168,9 +174,19 @@ XPGH   PGN    SOFF   VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 
 * pulled down from the VDD side, so the switch turns on even when VPP is low
 XPGN   PG     SD1    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSW    VPP    PG     VDD    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* thick oxide, because PGN swings to VPP
+XSWN   SWOFF  PGN    VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP   SWOFF  PGN    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bootstrap capacitor, 600 fF
-XCB    VPP    BOT    sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+* bootstrap capacitor, 730 fF, sized for the boost at 4 ns at ss and fs
+* with the switched VPP capacitor below
+XCB    VPP    BOT    sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* VPP to ground between writes only, 450 fF. When the switch turns on,
+* PG's 2 V fall couples into VPP through the switch's gate, and without it
+* that edge alone took VPP 0.25 V below VDD at ff. Z floats while SD1 is
+* low, so the boost does not charge it.
+XCVZ   VPP    Z      sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XNZ    Z      SD1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * capacitive VPP divider, X = 0.59 VPP while writing, X and Y at VDD otherwise
 XCT    VPP    X      sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
@@ -182,19 +198,19 @@ XNDV   Y      RST_B  VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 
 * Amplifier input held at RB between writes. Both inputs then sit at the
 * same level, so the tail node moves little when the write starts.
-XSXN   XG     ON     X      VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSXP   XG     ON_B   X      VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRN   XG     ON_B   RB     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSRP   XG     ON     RB     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSXN   XG     ONL    X      VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSXP   XG     ONL_B  X      VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRN   XG     ONL_B  RB     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSRP   XG     ONL    RB     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* write bias, fed from ON so that it draws nothing between writes
-XRBW   ON     NBW    VSS    sky130_fd_pr__res_high_po w=0.35 l=60
+* write bias, fed from ONL so that it draws nothing between writes
+XRBW   ONL    NBW    VSS    sky130_fd_pr__res_high_po w=0.35 l=60
 XNBW   NBW    NBW    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * error amplifier, first stage
 XNTI   T1     NB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNTW   T1     NBW    TWF    VSS  sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNTF   TWF    ON     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNTF   TWF    ONL    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNX    D1     XG     T1     VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNR    G2     RB     T1     VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD1   D1     D1     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -205,15 +221,16 @@ XPD2   G2     D1     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 
 * first nanosecond of the boost neither stalls at 1.62 V nor overshoots at 1.98 V.
 XPPK   GPK    GPK    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNPK   GPK    NB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSGN   G2     ON_B   GPK    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSGP   G2     ON     GPK    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSGN   G2     ONL_B  GPK    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSGP   G2     ONL    GPK    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * error amplifier, bottom-plate driver
 XPO    BOT    G2     PH     VDD  sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPH    PH     ON_B   VDD    VDD  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XPH    PH     ONL_B  VDD    VDD  sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XNS    BOT    NBW    NSF    VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNSF   NSF    ON     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNRS   BOT    BRS    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNSF   NSF    ONL    VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* slow release, so that the switch keeps VPP up while the plate falls
+XNRS   BOT    BRS    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCC    G2     CCR    sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XRZ    CCR    BOT    VSS    sky130_fd_pr__res_high_po w=0.35 l=3
 .ends gamet_vpp

@@ -694,6 +694,44 @@ its post script checks that read. STBY rises in the cycle after it, so the
 read also shows that an access in that cycle completes. On commit 0a7daf7
 it gave 3.59 uA stopped and 4.21 uA running at ff.
 
+4.12 VPP below VDD after every write
+------------------------------------
+
+When a write ended, the bootstrap capacitor's bottom plate was pulled to VSS
+at once (BRS followed ON's fall), while the precharge switch was still off.
+VPP fell 0.39 V below VDD at tt (vpp bench, schematic, at tt) and about
+0.45 V at ff, and the switch's source at VDD forward-biased into its well at
+VPP. The vpp bench now prints VPP's lowest level and its largest drop below
+VDD from CLK's fall to the next edge after every write, and the
+vpp_after_write row holds the drop within 200 mV at every corner.
+
+Four changes were tried on a 110 ns cut of the vpp bench (schematic, tt,
+ss and ff) before the whole bench.
+
+1. The plate's pull-down waits for PGN, the switch's own turn-on, and is
+   made weak (0.42/0.5 um) so that the switch keeps up. The drop fell only
+   to 0.21 V at tt and 0.25 V at ff. Current probes on every branch at VPP
+   showed no branch big enough: once the plate floats, VPP and the plate
+   form an island of about 150 fF to ground, and PG's 2 V fall couples it
+   down through the switch's gate.
+2. A 300 fF capacitor from the plate to VSS anchors the island. The drop
+   was 107 mV at tt but 201 mV at ff, and the slower plate driver broke the
+   vpp_floor row at ss (1.831 V) and the overshoot row (68.6 mV).
+3. The regulation loop and its plate driver stay on until PGN shows the
+   switch on (ONL), with a fixed 250 fF from VPP to VSS. The drop was 82 to
+   174 mV at the five corners, but the boost at 4 ns after CLK fell to
+   1.746 V at fs and 1.756 V at ss, under vpp_floor.
+4. As 3, with the VPP capacitor (450 fF) switched to VSS only between
+   writes, through an NMOS gated by SD1, so that the boost does not charge
+   it, a wider NOR for ONL, and the bootstrap capacitor raised from 600 to
+   730 fF for the boost at ss and fs. This is the design.
+
+With change 4 the vpp bench (schematic, one run at each corner, 1.62 V at
+ss and sf, 1.98 V at ff) gives a largest drop after a write of 101, 73,
+175, 79 and 75 mV at tt, ss, ff, sf and fs, a write floor of 2.030, 1.923,
+2.038, 1.959 and 1.921 V, and a peak of 2.099 V at most. The overshoot
+rose from 13.5 to 35.2 mV at tt (38.0 mV at fs), within the 60 mV row.
+
 5. Macro
 ========
 
