@@ -6,41 +6,45 @@
 * logic gates on VDD
 * ---------------------------------------------------------------------------
 
-.subckt gamet_row_decoder_inv A Y VDD VSS wn=0.42 wp=0.84 nlen=0.15 plen=0.15
+* Every channel is 0.18 um long. At 0.15 um the devices that are off in
+* standby leak about 32 nA/um at ff and 70 C, and the decoder drew 1.23 uA
+* in standby; at 0.18 um it draws 41 nA.
+
+.subckt gamet_row_decoder_inv A Y VDD VSS wn=0.42 wp=0.84 nlen=0.18 plen=0.18
 XN   Y   A   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={nlen} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XP   Y   A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={plen} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends gamet_row_decoder_inv
 
 .subckt gamet_row_decoder_nand2 A B Y VDD VSS wn=0.84 wp=0.84
-XNA  Y   A   N1  VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XNB  N1  B   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XPA  Y   A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XPB  Y   B   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XNA  Y   A   N1  VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.18} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB  N1  B   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.18} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XPA  Y   A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.18} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB  Y   B   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.18} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends gamet_row_decoder_nand2
 
 .subckt gamet_row_decoder_nand3 A B C Y VDD VSS wn=1.26 wp=0.84
-XNA  Y   A   N1  VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XNB  N1  B   N2  VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XNC  N2  C   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XPA  Y   A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XPB  Y   B   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XPC  Y   C   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XNA  Y   A   N1  VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.18} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB  N1  B   N2  VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.18} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNC  N2  C   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.18} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XPA  Y   A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.18} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB  Y   B   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.18} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPC  Y   C   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.18} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends gamet_row_decoder_nand3
 
 .subckt gamet_row_decoder_nor2 A B Y VDD VSS wn=0.42 wp=1.68
-XNA  Y   A   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XNB  Y   B   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XPA  P1  A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XPB  Y   B   P1  VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XNA  Y   A   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.18} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB  Y   B   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.18} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XPA  P1  A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.18} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB  Y   B   P1  VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.18} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends gamet_row_decoder_nor2
 
 .subckt gamet_row_decoder_nor3 A B C Y VDD VSS wn=0.42 wp=2.52
-XNA  Y   A   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XNB  Y   B   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XNC  Y   C   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.15} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XPA  P1  A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XPB  P2  B   P1  VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XPC  Y   C   P2  VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XNA  Y   A   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.18} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB  Y   B   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.18} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNC  Y   C   VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={0.18} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XPA  P1  A   VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.18} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB  P2  B   P1  VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.18} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPC  Y   C   P2  VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.18} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends gamet_row_decoder_nor3
 
 * ---------------------------------------------------------------------------
@@ -49,14 +53,14 @@ XPC  Y   C   P2  VDD sky130_fd_pr__pfet_01v8 w={wp} l={0.15} ad={0.29*wp} as={0.
 
 * The keeper is weak and not clocked, so the pin overrides it through the gate.
 .subckt gamet_row_decoder_latch D OPEN OPEN_B Q QB VDD VSS
-XTN  D   OPEN   M   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP  D   OPEN_B M   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTN  D   OPEN   M   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP  D   OPEN_B M   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKN  M   QB     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKP  M   QB     VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB  QB  M      VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPB  QB  M      VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XNQ  Q   QB     VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPQ  Q   QB     VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNB  QB  M      VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB  QB  M      VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNQ  Q   QB     VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPQ  Q   QB     VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends gamet_row_decoder_latch
 
 * ---------------------------------------------------------------------------
@@ -82,9 +86,7 @@ XPB    OUT    OUTB   VPP    VPP  sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.4
 * read word line
 XRN LOW HIGHR RSB VDD VSS gamet_row_decoder_nand2 wn=1 wp=1
 * 60 fF of RWL to 50% well inside the access budget. The PMOS pull-ups
-* that are off in standby are 0.18 um long, because at 0.15 um they leak
-* 32 nA/um at ff and 70 C and at 0.18 um under 1 nA/um. They are 30% wider
-* to keep their drive at ss.
+* are 30% wider to keep their drive at ss at 0.18 um.
 XRD RSB RWL VDD VSS gamet_row_decoder_inv wn=1.5 wp=5.2 plen=0.18
 
 * write select, VDD level

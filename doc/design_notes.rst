@@ -1091,6 +1091,29 @@ after them takes another draw and the three dies are new ones. That is the
 likely cause, and it was not traced device by device. The largest balance,
 1.31 LSB at ss, keeps 0.69 LSB to the 2 LSB limit.
 
+5.10 Standby leakage before refresh
+-----------------------------------
+
+With refresh, a burst from standby every 16 us adds about 1.3 uA to the
+standby current at ff (design review, R33), and the macro drew 3.64 uA
+with CLK stopped and 4.25 uA with CLK running (standby bench at ff on the
+VPP generator of note 4.12), so the sum would have passed the stretch
+row's 5 uA. Block decks of one write driver and of the decoder in their
+standby state at ff, 1.98 V and 70 C gave 55.6 nA per driver, all but 2 nA
+of it in the DIN register, and 1.23 uA for the decoder. Their channels
+were 0.15 um long, where an off PMOS leaks about 32 nA/um. At 0.18 um the
+same decks gave 1.75 nA per driver and 41 nA for the decoder. Every channel
+of the decoder and of the DIN register is now 0.18 um long. No device was
+removed and the word-line and bit-line drivers still hold WWL, RWL and WBL
+low in standby.
+
+The standby bench at ff then gave 1.78 uA stopped and 2.31 uA running
+(decoder 0.04 and 0.29 uA, write drivers 0.14 and 0.47 uA, columns 1.34 uA).
+The slower gates cost read access: the read bench at ss gave 8.48 ns at
+most against 7.83 ns before, within the 10 ns row, with SAE 5.19 to 5.38 ns
+after RWL, and a margin of 740.6 mV. The march at ff read all 64 words.
+The columns' 1.34 uA, in the drawn sense amplifiers, is left as it is.
+
 6. Drawn column
 ===============
 
