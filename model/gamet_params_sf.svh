@@ -13,17 +13,17 @@ localparam real SN_ONE_V         = 1.21124;
 localparam real SN_ONE_SIGMA_V   = 0.00753;
 localparam real SN_ZERO_V        = -0.32600;
 localparam real C_SN_F           = 5.65018e-15;
-localparam real LEAK_REF_V       = 0.8510;
-localparam real LEAK_REF_A       = 2.95945e-12;
+localparam real LEAK_REF_V       = 0.8434;
+localparam real LEAK_REF_A       = 2.95467e-12;
 localparam real LEAK_SLOPE_V     = 4.70248;
 localparam real LEAK_SIGMA_LN    = 0.22564;
-localparam real READ_THRESHOLD_V = 0.49084;
+localparam real READ_THRESHOLD_V = 0.47565;
 
 // ---------------- column
 localparam real C_RBL_F          = 8.42027e-14;
-localparam real ZERO_LOSS_V      = 0.00171;
-localparam real RWL_DELAY_S      = 7.65556e-10;
-localparam real CHAIN_DELAY_S    = 4.68312e-09;
+localparam real ZERO_LOSS_V      = 0.00195;
+localparam real RWL_DELAY_S      = 9.71747e-10;
+localparam real CHAIN_DELAY_S    = 5.34472e-09;
 localparam real OFFSET_MEAN_V    = -5.20996e-02;
 localparam real OFFSET_SIGMA_V   = 2.93572e-03;
 localparam real REF_TAU_S        = 7.42220e-09;
@@ -56,26 +56,26 @@ function automatic real boost_before(input integer i);
 endfunction
 function automatic real boost_after(input integer i);
   case (i)
-    0: return 3.031623e-01;
-    1: return 4.849024e-01;
-    2: return 6.553730e-01;
-    3: return 7.458347e-01;
-    4: return 7.687551e-01;
-    5: return 7.719600e-01;
-    6: return 8.125002e-01;
-    7: return 8.675408e-01;
-    8: return 9.246065e-01;
-    9: return 9.825356e-01;
-    10: return 1.041105e+00;
-    11: return 1.100182e+00;
-    12: return 1.159655e+00;
-    13: return 1.219450e+00;
+    0: return 3.036589e-01;
+    1: return 4.848934e-01;
+    2: return 6.551669e-01;
+    3: return 7.391419e-01;
+    4: return 7.567104e-01;
+    5: return 7.625145e-01;
+    6: return 8.116236e-01;
+    7: return 8.674865e-01;
+    8: return 9.246173e-01;
+    9: return 9.825455e-01;
+    10: return 1.041112e+00;
+    11: return 1.100187e+00;
+    12: return 1.159658e+00;
+    13: return 1.219451e+00;
     14: return 1.339778e+00;
     15: return 1.460808e+00;
-    16: return 1.582307e+00;
-    17: return 1.704107e+00;
-    18: return 1.826031e+00;
-    default: return 1.947755e+00;
+    16: return 1.582308e+00;
+    17: return 1.704108e+00;
+    18: return 1.826029e+00;
+    default: return 1.947753e+00;
   endcase
 endfunction
 
@@ -638,13 +638,13 @@ function automatic real decide_overdrive(input integer i);
 endfunction
 function automatic real decide_delay(input integer i);
   case (i)
-    0: return 1.140403e-09;
-    1: return 1.193243e-09;
-    2: return 1.195254e-09;
-    3: return 1.208346e-09;
-    4: return 1.020163e-09;
-    5: return 9.600650e-10;
-    6: return 9.405342e-10;
-    default: return 9.295206e-10;
+    0: return 1.150805e-09;
+    1: return 1.203691e-09;
+    2: return 1.205745e-09;
+    3: return 1.218807e-09;
+    4: return 1.030757e-09;
+    5: return 9.706451e-10;
+    6: return 9.511055e-10;
+    default: return 9.400994e-10;
   endcase
 endfunction
