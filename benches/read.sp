@@ -108,7 +108,7 @@ SFORCE2 force2 xm.rbl8 hold 0 force_switch
 SFORCE3 force3 xm.rbl12 hold 0 force_switch
 .model force_switch sw vt={vdd/2} vh=0.1 ron=10 roff=1e12
 
-.save v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) v(xm.sae) v(xm.rwl0) v(xm.rwl1) v(xm.ref) v(vdd_source)
+.save v(CLK) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) v(xm.sae) v(xm.rwl0) v(xm.rwl1) v(xm.ref) v(vdd_source)
 .save v(xm.xg0.muxout) v(xm.xg1.muxout) v(xm.xg2.muxout) v(xm.xg3.muxout) v(xm.pre_b)
 .save v(s_done) v(s_fail) v(s_miss) v(s_trim3) v(s_trim2) v(s_trim1) v(s_trim0)
 .save v(s_h0_3) v(s_h0_2) v(s_h0_1) v(s_h0_0) v(s_l1_3) v(s_l1_2) v(s_l1_1) v(s_l1_0)
@@ -238,10 +238,20 @@ let access = 0
 let three_lsb = 3 * lsb
 let one_settle = 0
 let sae_delay = 1
+let clk_rwl = 0
+let clk_dout = 0
+let clk_dout_min = 1
 let cycle = ripple_first
 while cycle <= ripple_last
   let one = (cycle - ripple_first) % 2
   let edge = 20n + cycle * 40n - 1n
+  let clk_at = -1
+  meas tran clk_at when v(CLK)=$&half rise=1 td=$&edge
+  if clk_at < edge
+    echo "read: CLK did not rise in cycle $&cycle"
+    let ok = 0
+    let clk_at = edge
+  end
   let sense_at = sense_of[cycle]
   let rwl_at = -1
   meas tran rwl_at when rwl_either=$&half rise=1 td=$&edge
@@ -253,6 +263,7 @@ while cycle <= ripple_last
     let ok = 0
   end
   let sae_delay = min(sae_delay, sense_at - rwl_at)
+  let clk_rwl = max(clk_rwl, rwl_at - clk_at)
   foreach group 0 1 2 3
     * a stored 1 within 3 LSB of VSS, the sense timing trade
     if one > 0.5
@@ -278,6 +289,8 @@ while cycle <= ripple_last
       let dout_at = rwl_at
     end
     let access = max(access, dout_at - rwl_at)
+    let clk_dout = max(clk_dout, dout_at - clk_at)
+    let clk_dout_min = min(clk_dout_min, dout_at - clk_at)
   end
   let cycle = cycle + 1
 end
@@ -286,6 +299,9 @@ let margin_mv = margin * 1e3
 let access_ns = access * 1e9
 let one_settle_ns = one_settle * 1e9
 let sae_delay_ns = sae_delay * 1e9
+let clk_rwl_ns = clk_rwl * 1e9
+let clk_dout_ns = clk_dout * 1e9
+let clk_dout_min_ns = clk_dout_min * 1e9
 echo "one_settle_ns = $&one_settle_ns"
 echo "sae_delay_ns = $&sae_delay_ns"
 echo "zero_loss_lsb = $&loss"
@@ -293,6 +309,9 @@ echo "one_residue_lsb = $&residue"
 if ok > 0.5
   echo "margin_mv = $&margin_mv"
   echo "access_ns = $&access_ns"
+  echo "clk_rwl_ns = $&clk_rwl_ns"
+  echo "clk_dout_ns = $&clk_dout_ns"
+  echo "clk_dout_min_ns = $&clk_dout_min_ns"
   echo "balance_lsb = $&balance"
 else
   echo "read: figures withheld, the run failed"
