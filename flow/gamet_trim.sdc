@@ -3,6 +3,13 @@
 # ---------------------------------------------------------------------------
 current_design gamet_trim
 
+# ---------------------------------------------------------------- macro timing
+# Stated input setup and hold and CLK-to-DOUT of the macro (datasheet,
+# section 5).
+set macro_setup     1.0
+set macro_hold      0.5
+set macro_clk_dout 12.0
+
 # ---------------------------------------------------------------- clock
 set period 40.0
 
@@ -23,20 +30,22 @@ set_load 0.03 [all_outputs]
 set_input_delay -clock clk -max [expr {0.30 * $period}] [get_ports {start rst_n}]
 set_input_delay -clock clk -min 0.0                     [get_ports {start rst_n}]
 
-# DOUT leaves the macro's sense latch within its 10 ns read access after the
-# CLK edge that issues the read. Half the period covers that access and the
-# decoder ahead of it, with room to spare.
-set_input_delay -clock clk -max [expr {0.50 * $period}] [get_ports {dout[*]}]
-set_input_delay -clock clk -min 0.0                     [get_ports {dout[*]}]
+# DOUT is valid the stated CLK-to-DOUT time after the edge that issues the
+# read. It changes only after the edge, so its minimum delay is zero.
+set_input_delay -clock clk -max $macro_clk_dout [get_ports {dout[*]}]
+set_input_delay -clock clk -min 0.0             [get_ports {dout[*]}]
 
 # ---------------------------------------------------------------- output delays
-# The macro registers A, CS and RE at the CLK edge and the test logic does
-# the same with the status outputs, so 30% of the period is set aside for
-# the wiring and their setup. The macro's inputs must hold for 0.5 ns after
-# the edge, so an output must not change earlier than that. TRIM drives the
-# reference string directly and is held to the same budget.
-set_output_delay -clock clk -max [expr {0.30 * $period}] [all_outputs]
-set_output_delay -clock clk -min -0.5                    [all_outputs]
+# The macro registers A, CS and RE at the CLK edge with the stated setup
+# and hold. TRIM drives the reference string directly and is held to the
+# same budget. The test logic registers the status outputs on CLK and gets
+# 30% of the period and the macro's hold.
+set macro_outputs  [get_ports {a[*] cs[*] re trim[*]}]
+set status_outputs [get_ports {high_zero[*] low_one[*] busy done fail}]
+set_output_delay -clock clk -max $macro_setup            $macro_outputs
+set_output_delay -clock clk -min [expr {-$macro_hold}]   $macro_outputs
+set_output_delay -clock clk -max [expr {0.30 * $period}] $status_outputs
+set_output_delay -clock clk -min [expr {-$macro_hold}]   $status_outputs
 
 # ---------------------------------------------------------------- derates
 set_timing_derate -late  1.05
