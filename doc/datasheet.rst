@@ -138,40 +138,144 @@ edge that takes STBY low (two idle cycles, the wake-up time).
 5. Timing
 =========
 
-The following limits hold at every corner in the benches. Times are from
-the rising edge of CLK.
+The decoder takes A, CS, WE, RE and STBY in latches that close at the
+rising edge of CLK, and each write driver takes DIN in a flip-flop clocked
+through the DIN clock gate. The table gives the stated timing, which the
+project rows input_setup, input_hold and clk_to_dout check at ss and ff.
+Times are from the rising edge of CLK at 50%, with 200 ps edges through
+100 ohm on every pin.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 36
+   :widths: 36 14 12 12 26
 
    * - Parameter
-     - Value
-     - Note
+     - Stated
+     - ss
+     - ff
+     - Source
    * - Cycle
      - 40 ns
-     - 50% duty, 200 ps edges through 100 ohm in the benches
+     -
+     -
+     - 50% duty
+   * - Input setup before CLK rises
+     - 1.0 ns
+     - 0.297 ns
+     - 0.172 ns
+     - input timing bench, worst input
    * - Input hold after CLK rises
      - 0.5 ns
-     - every bench changes its inputs 0.5 ns after the edge
-   * - Input setup before CLK rises
-     - 39.5 ns
-     - as simulated, and a shorter setup was not characterised
+     - 0.227 ns
+     - 0.102 ns
+     - input timing bench, worst input
+   * - CLK rises to DOUT valid
+     - 12 ns
+     - 8.75 ns
+     - 4.26 ns
+     - read bench, worst of three dies
+   * - CLK rises to DOUT leaving the old word
+     -
+     - 6.60 ns
+     - 3.60 ns
+     - read bench, earliest of three dies
    * - Read access, RWL 50% to DOUT 50%
-     - 7.83 ns at most
+     - 10 ns limit
+     - 7.83 ns
+     - 3.80 ns
      - read_access row, section 7
-   * - DOUT valid after CLK rises
-     - 19 ns
-     - every read of every bench is judged at this instant
    * - Wake-up time after STBY falls
      - two cycles
+     -
+     -
      - first access at the second edge after the one that takes STBY low
    * - Read after a TRIM change
      - two cycles
+     -
+     -
      - first read taken at the second edge after TRIM changes
    * - CLK level while stopped in standby
      - low
+     -
+     -
      - section 4.3
+
+The stated setup and hold are the worst measured figures, 0.297 ns and
+0.227 ns at ss, rounded up to 1.0 ns and 0.5 ns. The stated CLK-to-DOUT is
+the architecture's 1.5 ns to RWL and 10 ns of access, rounded up to 12 ns,
+which is 3.25 ns over the slowest die measured. The benches themselves
+launch every input 0.5 ns after the edge and judge DOUT at 19 ns, which
+the stated figures allow. The flows' SDCs take the stated values (section
+10), with the minimum DOUT delay at zero.
+
+The input timing bench runs the row decoder, the DIN clock gate and one
+write driver on transistors. Column 0 has its 16 cells on its write bit
+line and on every word line, and the other 15 columns are the cells'
+charges and the wire. For each input it moves the launch between 2 ns
+before and 2 ns after the edge and bisects, to a bracket under 10 ps, for
+the launch at which the edge first does something other than it does with
+the input launched 2 ns early (setup) or late (hold). The edge does
+something else when another word line exceeds 10% of VDD, the selected
+line reaches 50% more than 10% later or is below 90% of its level 1 ns
+before CLK falls, the SEL lines differ while the line is up, WBL0 is more
+than 10% of VDD away 1 ns before CLK falls, or a cell of column 0 stores a
+level more than 5% of VDD away. The run with the early or late launch must
+itself do what the pins ask, or the bench fails. Each input is moved both
+ways. A and CS move between two reads, WE and RE between an access and an
+idle cycle, STBY between a read and standby, and DIN between writes of 0
+and 1. A is taken both in reads and in writes. The table gives the worst
+direction of each input. A negative setup means the input may arrive that
+long after the edge, and a negative hold that it may change that long
+before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Input
+     - Setup, ss (ns)
+     - Setup, ff (ns)
+     - Hold, ss (ns)
+     - Hold, ff (ns)
+   * - A3 to A0
+     - 0.234
+     - 0.070
+     - 0.094
+     - 0.039
+   * - CS1, CS0
+     - 0.211
+     - 0.070
+     - 0.094
+     - 0.031
+   * - WE
+     - 0.258
+     - 0.070
+     - 0.102
+     - 0.039
+   * - RE
+     - 0.258
+     - 0.070
+     - 0.102
+     - 0.031
+   * - STBY
+     - 0.297
+     - 0.172
+     - -0.062
+     - -0.062
+   * - DIN15 to DIN0
+     - -0.180
+     - -0.094
+     - 0.227
+     - 0.102
+
+DIN is taken later than the other inputs because its flip-flops are
+clocked through the DIN clock gate. VPP is held at 1.90 V, the floor of
+its boost, or at VDD where that is higher, because the VPP generator is
+left out of the bench. The figures are from ``signoff sim`` runs of the
+input timing and read benches at ss (1.62 V, 0 C) and ff (1.98 V, 70 C)
+on the code of commit 8a5e2e2, without mismatch in the input timing bench
+and with the read bench's three mismatch dies. A search ends within 8 ps
+of the boundary, so several figures at ff share the value 0.070 ns.
 
 6. Trim procedure
 =================
@@ -547,7 +651,8 @@ partial swings, a typical die, a dead 0 column, a dead 1 column, an
 inverted window, lines 0.01 LSB from a threshold that a read taken too
 soon after a code change would misjudge, and a start pulsed again in each
 search. The reset test counts every output bit that is unknown after
-reset. Their figures are below, from the CI run of commit d7c6176.
+reset. Their figures are below, from the CI run of commit d7c6176 except
+where the text below says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -566,21 +671,25 @@ reset. Their figures are below, from the CI run of commit d7c6176.
      - 0
      - trim_routed
    * - Worst slack at ss_100C_1v60, 5% derate (ns)
-     - 0.808 (hold), setup 13.85
+     - 0.835 (hold), setup 21.89
      - trim_slack_slow
    * - Worst slack at ff_n40C_1v95, 5% derate (ns)
-     - 0.126 (hold), setup 18.07
+     - 0.124 (hold), setup 26.08
      - trim_slack_fast
    * - Standard cells, taps and repair buffers included
-     - 288
+     - 287
      - 
    * - Core area (um2)
      - 5507
      - 
 
-The SDC budgets 30% of the period for start, rst_n and every output, 50%
-for DOUT, and holds every output 0.5 ns past the edge, the macro's input
-hold. The flow's own LVS and a KLayout DRC of its GDS were not run.
+The SDC constrains A, CS, RE and TRIM with the macro's stated setup
+(1.0 ns) and hold (0.5 ns), and DOUT with its stated CLK-to-DOUT (12 ns),
+from section 5. Start, rst_n and the status outputs get 30% of the period,
+and the status outputs the macro's hold. The routing and slack rows above
+are from a ``signoff sim`` run of trim_flow with these constraints, on the
+code of commit 2da1008. The flow's own LVS and a KLayout DRC of its GDS
+were not run.
 
 11. Area
 ========
