@@ -117,3 +117,8 @@ clean:
 .PHONY: trim-flow
 trim-flow:
 	$(PYTHON) flow/trim_flow.py
+
+# control top through the stock flow, with its standby power
+.PHONY: refresh-flow
+refresh-flow:
+	$(PYTHON) flow/refresh_flow.py
