@@ -28,9 +28,9 @@ from measure import MeasureError  # noqa: E402
 TEMPLATE = ROOT / "benches" / "input_launch.sp"
 
 # ---------------------------------------------------------------- timing
-REACH = 2e-9
+REACH = 1e-9
 EDGE = REACH + 1e-9
-RESOLUTION = 10e-12
+RESOLUTION = 20e-12
 STOP = EDGE + 23e-9
 LEVEL_AT = EDGE + 19e-9
 STORED_AT = EDGE + 22.5e-9

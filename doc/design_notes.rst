@@ -1855,3 +1855,33 @@ The refresh bench first counted unknown pins while every pin was 0 or 1.
 Icarus 13 can return 1 from ``$isunknown`` of a concatenation of known
 bits, as a module of a few lines shows. The bench now tests each bit
 against 0 and 1.
+
+11.4 Control top's standby power
+--------------------------------
+
+The first routed control top drew 152 uW in standby at the fast library
+(ff_n40C_1v95), from a run of its routed netlist over two row intervals of
+standby. The clock tree took 91 uW and the 47 flip-flops on the
+free-running clock 56 uW: the 32 of the trim logic, 13 of the sequencer's
+always-on part and the 2 test-mode flags. Three changes were made, each
+measured by the refresh_flow bench.
+
+1. The trim logic and the test-mode flags are clocked through a gate that
+   is open only in test mode or while a start waits, and the test input's
+   and the due flags' registers through a gate that is open only while a
+   row is due or refresh_now is high. Only the 4-bit prescaler and the four
+   gates' enable latches see every edge. The top fell to 80.8 uW, of which
+   the clock tree's root buffers and the delay buffers that balanced it
+   against the gated trees took 62 uW.
+2. The clock tree is built from clkbuf_1 to clkbuf_4 with a clkbuf_2 root
+   and no dummy loads or delay-buffer derate: 41.5 uW, with 14.1 uW still
+   in delay buffers.
+3. No insertion delay is balanced between the free-running and the gated
+   trees, so hold is repaired on the data paths instead, where little
+   switches in standby: 24.3 uW (12.3 uW in flip-flops and latches, 10.0 uW
+   in the clock tree), with both library corners still closing (hold slack
+   0.642 ns slow and 0.164 ns fast).
+
+The prescaler's four flip-flops (6.3 uW) and the three root buffers (8.7 uW)
+are what remains. At 1.95 V the 24.3 uW are about 12.5 uA, well over the
+5 uA of the standby row on their own.

@@ -68,8 +68,16 @@ module gamet_ctrl #(
     .din(refresh_din), .stby(refresh_stby), .dout
   );
 
+  // The trim logic and the test-mode flags are clocked only in test mode or
+  // while a start waits, so that they draw nothing in normal use.
+  logic test_clk;
+  logic test_enable;
+  assign test_enable = test_mode || test_owner || trim_busy || trim_start || start_pending;
+
+  gamet_refresh_clock_gate test_gate (.clk, .enable(test_enable), .gated(test_clk));
+
   gamet_trim trim_logic (
-    .clk, .rst_n,
+    .clk(test_clk), .rst_n,
     .start(test_owner && (trim_start || start_pending)),
     .dout,
     .a(trim_a), .cs(trim_cs), .re(trim_re), .trim,
@@ -81,7 +89,7 @@ module gamet_ctrl #(
   // The trim logic takes the pins only once the sequencer has finished its
   // burst and holds READY low, and gives them back when its search is over.
   // A start that comes before that waits for the pins.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge test_clk or negedge rst_n) begin
     if (!rst_n) begin
       test_owner    <= 1'b0;
       start_pending <= 1'b0;

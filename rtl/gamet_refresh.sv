@@ -58,14 +58,29 @@ module gamet_refresh #(
   logic       take_test;
 
   always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      prescale <= '0;
+    else
+      prescale <= prescale + 4'd1;
+  end
+
+  // The test input and the due flags are clocked only while something is
+  // pending, because a flip-flop clocked at 25 MHz in standby costs about
+  // 1 uW at the fast corner.
+  logic event_clk;
+  logic event_enable;
+  assign event_enable = refresh_now || refresh_now_q || test_due || interval_due
+                        || interval_tick;
+
+  gamet_refresh_clock_gate event_gate (.clk, .enable(event_enable), .gated(event_clk));
+
+  always_ff @(posedge event_clk or negedge rst_n) begin
     if (!rst_n) begin
-      prescale      <= '0;
       refresh_now_q <= 1'b0;
       test_due      <= 1'b0;
       test_row      <= '0;
       interval_due  <= 1'b0;
     end else begin
-      prescale      <= prescale + 4'd1;
       refresh_now_q <= refresh_now;
 
       if (refresh_now && !refresh_now_q) begin
