@@ -9,12 +9,14 @@ COLUMN  := signoff/column.toml
 STIMULUS := build/stimulus/march.inc
 LAYOUT   := build/layout/gamet_column.gds
 SEQUENCER := build/rtl/gamet_read_seq.vvp
+COSIM     := build/rtl/gamet_cosim_refresh.vvp build/rtl/gamet_cosim_refresh_stby.vvp
+COSIM_RTL := tb/gamet_cosim.sv rtl/gamet_ctrl.sv rtl/gamet_refresh.sv rtl/gamet_trim.sv
 
 .PHONY: all build sim test pytest signoff pending clean step-check crossings
 
 all: build
 
-build: $(STIMULUS) $(SEQUENCER) $(LAYOUT)
+build: $(STIMULUS) $(SEQUENCER) $(COSIM) $(LAYOUT)
 
 $(STIMULUS): benches/stimulus.py
 	$(PYTHON) benches/stimulus.py build/stimulus
@@ -22,6 +24,15 @@ $(STIMULUS): benches/stimulus.py
 $(SEQUENCER): rtl/gamet_trim.sv tb/gamet_read_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ tb/gamet_read_seq.sv rtl/gamet_trim.sv
+
+# control top with the CPU script of each refresh bench
+build/rtl/gamet_cosim_refresh.vvp: $(COSIM_RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -P gamet_cosim.SCRIPT=0 -s gamet_cosim -o $@ $(COSIM_RTL)
+
+build/rtl/gamet_cosim_refresh_stby.vvp: $(COSIM_RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -P gamet_cosim.SCRIPT=1 -s gamet_cosim -o $@ $(COSIM_RTL)
 
 # march of the whole macro at the typical corner
 sim: build
@@ -66,7 +77,7 @@ test: pytest
 # Each run is BENCH@CORNER. A run simulates the bench twice, as configured
 # and with its time step halved, and compares the figures.
 STEP_RUNS := march@tt march@ff read@tt offset@tt retention@ff energy@tt address@tt vpp@tt \
-             standby@ff sense_range@tt column@tt stby_entry@ss
+             standby@ff sense_range@tt column@tt stby_entry@ss refresh@sf refresh_stby@ff
 STEP_DIR  := build/steps
 
 step-check: $(STEP_RUNS:%=$(STEP_DIR)/%.txt)
