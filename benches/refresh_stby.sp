@@ -80,7 +80,7 @@ if (wwl_fresh lt 0) | (wwl_fresh gt entry_at)
   echo "refresh_stby: no write of row 5 before standby"
   let ok = 0
 end
-if (rwl_at[1] lt wake_at) | (wwl_back lt rwl_at[4]) | (return_at lt wwl_back) | (rwl_at[4] gt return_at)
+if (rwl_at[1] lt wake_at) | (wwl_back lt rwl_at[4]) | (return_at lt rwl_at[4])
   echo "refresh_stby: no burst of four reads and a write-back between STBY's fall and rise"
   let ok = 0
 end
@@ -89,12 +89,19 @@ if (rwl_at[5] lt leave_at) | (rwl_at[8] lt rwl_at[5])
   let ok = 0
 end
 
-* REF's wake-up (two cycles) before the first read, STBY high again after the
-* write-back's cycle, and the write-back's WWL against the fresh write's
+* REF's wake-up (two cycles) before the first read, and STBY's rise and
+* AWAKE's fall after the edge of the write-back. The pin may rise before WWL
+* reaches 50% at ss, because the decoder takes STBY only once CLK is low, so
+* AWAKE must stay high for the first 15 ns of the write-back.
 let wake_ns = (rwl_at[1] - wake_at) * 1e9
-let return_ns = (return_at - wwl_back) * 1e9
+let back_edge_at = 20n + floor((wwl_back - 20n) / 40n) * 40n
+let return_ns = (return_at - back_edge_at) * 1e9
 echo "wake_ns = $&wake_ns"
 echo "return_ns = $&return_ns"
+if (return_at lt back_edge_at)
+  echo "refresh_stby: STBY rose before the edge of the write-back"
+  let ok = 0
+end
 let peak_from = wwl_fresh - 1n
 let peak_to = wwl_fresh + 19n
 meas tran wwl_fresh_v max v(xm.wwl5) from=$&peak_from to=$&peak_to
@@ -104,11 +111,14 @@ meas tran wwl_back_v max v(xm.wwl5) from=$&peak_from to=$&peak_to
 echo "wwl_fresh_v = $&wwl_fresh_v"
 echo "wwl_back_v = $&wwl_back_v"
 
-* AWAKE must stay high through the write-back and fall at the next edge
 let sleep_at = -1
-meas tran sleep_at when v(xm.awake)=$&half fall=1 td=$&wwl_back
-let sleep_ns = (sleep_at - wwl_back) * 1e9
+meas tran sleep_at when v(xm.awake)=$&half fall=1 td=$&back_edge_at
+let sleep_ns = (sleep_at - back_edge_at) * 1e9
 echo "sleep_ns = $&sleep_ns"
+if (sleep_at lt (back_edge_at + 15n))
+  echo "refresh_stby: AWAKE fell within the write-back"
+  let ok = 0
+end
 
 * ---------------------------------------------------------------- restore of the stored 1s
 * Each SN is taken 30 ns after WWL5 rises, after the fresh write and after

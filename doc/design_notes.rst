@@ -1759,3 +1759,67 @@ deck as configured, the figures moved as below.
    * - code spread, march errors
      - 0, 0
      - 0, 0
+
+11. Refresh sequencer on transistors
+====================================
+
+The refresh and refresh_stby benches run gamet_ctrl with a scripted CPU
+in Icarus through d_cosim (tb/gamet_cosim.sv) and drive the macro's pins
+from it.
+
+11.1 Idle standby current set by an undecided DOUT
+--------------------------------------------------
+
+The first run of refresh_stby at ff gave 4.30 uA of idle standby current
+with CLK running in the six cycles before the burst and 4.08 uA in the six
+after it. The CPU script read no word before standby, so before the burst
+the sense amplifiers' output latches held what the operating point left,
+and after it they held the burst's last word, 1100. The script now writes
+row 5 with a pattern whose word 3 is 0000 and reads that word before it
+enters standby, so DOUT holds 0000 in both windows, the state that leaks
+more at ff (note 4.11). The two windows then gave 4.352 and 4.343 uA.
+
+11.2 Write-back above the fresh write
+-------------------------------------
+
+Every stored 1 that the burst writes back ends above the level of its
+first write, by 13.7 to 15.4 mV at ff (1.62 V, 70 C), 9.1 to 10.8 mV at
+sf and 31.5 mV in the standby bench at ff (1.98 V). The first write starts
+from SN at 0 V, which the operating point leaves, and the write-back from
+the decayed 1, so the level that one 20 ns WWL pulse reaches depends on
+where SN started. The restore row takes the difference either way, so
+this rise counts against its 20 mV limit.
+
+11.3 Return to standby judged from WWL
+--------------------------------------
+
+The first refresh_stby run at ss withheld its figures. The bench required
+STBY to rise after WWL5 reached 50% in the write-back, and at ss the pin
+crossed 50% 23 ps before WWL5 did, both about 1.6 ns after the edge. The
+write-back was whole (WWL5 peaked at 2.063 V against 2.066 V in the first
+write, and every row bit read back right), because the decoder takes STBY
+only while CLK is low and AWAKE fell 19 ns later, after CLK. The bench now
+judges the return from the write-back's edge: STBY must rise after that
+edge and AWAKE must stay high for the first 15 ns of the write-back.
+
+11.4 Step halving
+-----------------
+
+Both benches were run once more with their maximum step halved
+(``make step-check`` on the decks of commit ea9f581). Every figure
+passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Bench
+     - Figure: normal, halved
+     - Largest move
+   * - refresh at sf (20 and 10 ns)
+     - errors 0, 0; restore 10.759, 10.760 mV; decay 67.302, 67.302 mV
+     - 0.01% (restore)
+   * - refresh_stby at ff (0.5 and 0.25 ns)
+     - errors 0, 0; idle 4.352, 4.359 uA; burst 68.68, 68.69 pJ; average
+       with refresh 6.345, 6.352 uA; restore 31.57, 31.61 mV
+     - 0.35% (idle after the burst)
