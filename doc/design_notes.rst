@@ -1806,8 +1806,9 @@ edge and AWAKE must stay high for the first 15 ns of the write-back.
 -----------------
 
 Both benches were run once more with their maximum step halved
-(``make step-check`` on the decks of commit ea9f581). Every figure
-passed.
+(``make step-check`` on the decks of commit ea9f581, which simulate the
+same circuit and stimulus as now and judged the return to standby as note
+11.3 describes). Every figure passed.
 
 .. list-table::
    :header-rows: 1
