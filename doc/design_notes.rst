@@ -1802,7 +1802,18 @@ only while CLK is low and AWAKE fell 19 ns later, after CLK. The bench now
 judges the return from the write-back's edge: STBY must rise after that
 edge and AWAKE must stay high for the first 15 ns of the write-back.
 
-11.4 Step halving
+11.4 CPU time of the standby refresh bench
+------------------------------------------
+
+The refresh_stby bench takes 476 to 520 CPU-seconds a corner with
+ngspice's default tolerances, on a machine whose eight cores were all busy.
+With the march's tolerances (reltol=2e-3, vntol=1e-5, abstol=1e-10 and
+bypass=1) it took 302 CPU-seconds at ff and 272 at sf, but the idle
+standby current moved from 4.352 to 4.403 uA at ff and from 0.453 to
+0.490 uA at sf (8%), and the written-back SN at sf by up to 10 mV. The
+bench keeps the default tolerances, as the standby bench does.
+
+11.5 Step halving
 -----------------
 
 Both benches were run once more with their maximum step halved
