@@ -1784,11 +1784,12 @@ more at ff (note 4.11). The two windows then gave 4.352 and 4.343 uA.
 
 Every stored 1 that the burst writes back ends above the level of its
 first write, by 13.7 to 15.4 mV at ff (1.62 V, 70 C), 9.1 to 10.8 mV at
-sf and 31.5 mV in the standby bench at ff (1.98 V). The first write starts
-from SN at 0 V, which the operating point leaves, and the write-back from
-the decayed 1, so the level that one 20 ns WWL pulse reaches depends on
-where SN started. The restore row takes the difference either way, so
-this rise counts against its 20 mV limit.
+sf and 27 to 32 mV in the standby bench at the five corners. The first
+write starts from SN at 0 V, which the operating point leaves, and the
+write-back from the decayed 1 near 1.25 V, which points to a write that
+has not settled when its 20 ns WWL pulse ends. No bench has isolated that
+cause. The restore row takes the difference either way, so this rise
+counts against its 20 mV limit.
 
 11.3 Return to standby judged from WWL
 --------------------------------------
@@ -1806,7 +1807,8 @@ edge and AWAKE must stay high for the first 15 ns of the write-back.
 ------------------------------------------
 
 The refresh_stby bench takes 476 to 520 CPU-seconds a corner with
-ngspice's default tolerances, on a machine whose eight cores were all busy.
+ngspice's default tolerances, on a shared machine with six to eight
+ngspice runs at once.
 With the march's tolerances (reltol=2e-3, vntol=1e-5, abstol=1e-10 and
 bypass=1) it took 302 CPU-seconds at ff and 272 at sf, but the idle
 standby current moved from 4.352 to 4.403 uA at ff and from 0.453 to
