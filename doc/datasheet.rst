@@ -161,28 +161,28 @@ Times are from the rising edge of CLK at 50%, with 200 ps edges through
      - 50% duty
    * - Input setup before CLK rises
      - 1.0 ns
-     - 0.297 ns
-     - 0.172 ns
+     - 0.406 ns
+     - 0.219 ns
      - input timing bench, worst input
    * - Input hold after CLK rises
      - 0.5 ns
-     - 0.227 ns
-     - 0.102 ns
+     - 0.250 ns
+     - 0.125 ns
      - input timing bench, worst input
    * - CLK rises to DOUT valid
      - 12 ns
-     - 8.75 ns
-     - 4.26 ns
+     - 9.63 ns
+     - 4.79 ns
      - read bench, worst of three dies
    * - CLK rises to DOUT leaving the old word
      -
-     - 6.60 ns
-     - 3.60 ns
+     - 7.46 ns
+     - 4.08 ns
      - read bench, earliest of three dies
    * - Read access, RWL 50% to DOUT 50%
      - 10 ns limit
-     - 7.83 ns
-     - 3.80 ns
+     - 8.48 ns
+     - 4.22 ns
      - read_access row, section 7
    * - Wake-up time after STBY falls
      - two cycles
@@ -200,10 +200,10 @@ Times are from the rising edge of CLK at 50%, with 200 ps edges through
      -
      - section 4.3
 
-The stated setup and hold are the worst measured figures, 0.297 ns and
-0.227 ns at ss, rounded up to 1.0 ns and 0.5 ns. The stated CLK-to-DOUT is
+The stated setup and hold are the worst measured figures, 0.406 ns and
+0.250 ns at ss, rounded up to 1.0 ns and 0.5 ns. The stated CLK-to-DOUT is
 the architecture's 1.5 ns to RWL and 10 ns of access, rounded up to 12 ns,
-which is 3.25 ns over the slowest die measured. The benches themselves
+which is 2.37 ns over the slowest die measured. The benches themselves
 launch every input 0.5 ns after the edge and judge DOUT at 19 ns, which
 the stated figures allow. The flows' SDCs take the stated values (section
 10), with the minimum DOUT delay at zero.
@@ -211,10 +211,10 @@ the stated figures allow. The flows' SDCs take the stated values (section
 The input timing bench runs the row decoder, the DIN clock gate and one
 write driver on transistors. Column 0 has its 16 cells on its write bit
 line and on every word line, and the other 15 columns are the cells'
-charges and the wire. For each input it moves the launch between 2 ns
-before and 2 ns after the edge and bisects, to a bracket under 10 ps, for
+charges and the wire. For each input it moves the launch between 1 ns
+before and 1 ns after the edge and bisects, to a bracket under 20 ps, for
 the launch at which the edge first does something other than it does with
-the input launched 2 ns early (setup) or late (hold). The edge does
+the input launched 1 ns early (setup) or late (hold). The edge does
 something else when another word line exceeds 10% of VDD, the selected
 line reaches 50% more than 10% later or is below 90% of its level 1 ns
 before CLK falls, the SEL lines differ while the line is up, WBL0 is more
@@ -238,44 +238,45 @@ before it.
      - Hold, ss (ns)
      - Hold, ff (ns)
    * - A3 to A0
-     - 0.234
-     - 0.070
+     - 0.312
      - 0.094
-     - 0.039
+     - 0.141
+     - 0.063
    * - CS1, CS0
-     - 0.211
-     - 0.070
-     - 0.094
-     - 0.031
+     - 0.281
+     - 0.078
+     - 0.141
+     - 0.063
    * - WE
-     - 0.258
-     - 0.070
-     - 0.102
-     - 0.039
+     - 0.312
+     - 0.078
+     - 0.156
+     - 0.063
    * - RE
-     - 0.258
-     - 0.070
-     - 0.102
-     - 0.031
+     - 0.312
+     - 0.094
+     - 0.141
+     - 0.063
    * - STBY
-     - 0.297
-     - 0.172
-     - -0.062
-     - -0.062
+     - 0.406
+     - 0.219
+     - -0.063
+     - -0.063
    * - DIN15 to DIN0
-     - -0.180
+     - -0.156
      - -0.094
-     - 0.227
-     - 0.102
+     - 0.250
+     - 0.125
 
 DIN is taken later than the other inputs because its flip-flops are
 clocked through the DIN clock gate. VPP is held at 1.90 V, the floor of
 its boost, or at VDD where that is higher, because the VPP generator is
 left out of the bench. The figures are from ``signoff sim`` runs of the
 input timing and read benches at ss (1.62 V, 0 C) and ff (1.98 V, 70 C)
-on the code of commit 8a5e2e2, without mismatch in the input timing bench
-and with the read bench's three mismatch dies. A search ends within 8 ps
-of the boundary, so several figures at ff share the value 0.070 ns.
+on the circuits of commit 143375c (252 simulations a corner, 982 and 974
+CPU-seconds at ss and ff), without mismatch in the input timing bench and
+with the read bench's three mismatch dies. A search ends within 16 ps of
+the boundary, so several figures share one value.
 
 6. Trim procedure
 =================

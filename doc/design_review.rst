@@ -347,7 +347,9 @@ work and name the part that will cover them.
      - A test input makes a chosen row due. The restore is shown after
        100 us at ff and sf, and section 9's benches enter the CI budget by
        measurement.
-     - not yet covered: the refresh sequencer's benches
+     - refresh bench at ff and sf (refresh_errors, refresh_restore) with
+       refresh_now through d_cosim; refresh_stby at every corner; each
+       bench's CPU time in the README
    * - R29
      - The standby bench stopped CLK, but the decoder's clock buffers and
        latch enables still switched in standby with CLK running.
@@ -362,4 +364,67 @@ work and name the part that will cover them.
        late.
      - medium
      - gamet_refresh gives the CPU its own DOUT register.
-     - not yet covered: the refresh sequencer's bench
+     - refresh_rtl bench: CPU reads sampled late with a burst in between,
+       counted as failures when the word changed (refresh_bench)
+
+5. Review of the model, the trim logic and the datasheet
+========================================================
+
+The landing that built the model, the trim logic and the datasheet was
+reviewed by rerunning its CI on a clean clone and by reading the model, the
+trim controller, its SDC and the datasheet. The findings below are about
+what the figures did not show. All four are fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The datasheet's setup (39.5 ns), hold (0.5 ns) and DOUT valid
+       (19 ns) were the benches' own launch and sample, and the trim
+       controller's SDC was built on them.
+     - medium
+     - The input timing bench bisects the launch of A, CS, WE, RE, STBY
+       and DIN on the decoder, the DIN clock gate and one write driver at
+       ss and ff, and the read bench prints CLK to DOUT. The datasheet
+       states 1.0 ns setup, 0.5 ns hold and 12 ns CLK to DOUT, and both
+       flows' SDCs take them.
+     - input_setup, input_hold (input_timing bench) and clk_to_dout (read
+       bench), ss and ff; flow/gamet_trim.sdc and flow/gamet_ctrl.sdc
+   * - R32
+     - The refresh interval came from the specification's retention corner
+       (903 us at ff), while the model's worst cell keeps its 1 for only
+       525 us at sf.
+     - high
+     - The interval comes from the shortest of the model's retention times
+       over the five corners at 1.62 V and 70 C (536.7 us at sf on the
+       present circuits), with k = 2.10. The transistor retention bench
+       also runs at sf.
+     - ROW_INTERVAL in rtl/gamet_refresh.sv (datasheet, section 11);
+       retention_sf row; refresh bench at sf
+   * - R33
+     - With a burst from standby every 16 us, the macro's 4.2 uA of standby
+       current would pass the 5 uA stretch row.
+     - medium
+     - The decoder and the DIN registers use 0.18 um channels (3.64 to
+       1.78 uA at ff with CLK stopped), and the control top clocks only a
+       prescaler and its clock gates' latches in standby (152 to 24.3 uW).
+       The average with refresh is a project row. It is still over 5 uA,
+       and stays pending with its best figure.
+     - standby_refresh row (refresh_stby bench with the flow's standby
+       power); design notes 5.10 and 11.4
+   * - R34
+     - At the end of every write the bootstrap plate fell before the
+       precharge switch was on, and VPP fell 0.42 to 0.46 V below VDD.
+     - low
+     - The plate and the regulation loop are held until the switch is on,
+       a 450 fF capacitor holds VPP between writes only, and the bootstrap
+       capacitor grew to 730 fF. VPP now stays within 73 to 175 mV of VDD
+       after a write.
+     - vpp_after_write row (vpp bench, every corner); design note 4.12
+

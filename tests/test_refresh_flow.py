@@ -81,3 +81,30 @@ def test_routed_violations_known_answer_and_missing_count():
     assert refresh_flow.parse_violations(text("route.json", "trim_flow"), report) == 2
     with pytest.raises(refresh_flow.FlowError):
         refresh_flow.parse_violations(text("route_no_count.json", "trim_flow"), report)
+
+
+# ---------------------------------------------------------------- standby include
+def test_include_round_trip():
+    text = refresh_flow.format_include(24.327, 800)
+    assert refresh_flow.parse_include(text) == (pytest.approx(24.327), pytest.approx(1.95))
+
+
+@pytest.mark.parametrize("text", ["* empty\n", ".param ctrl_standby_uw = 20\n",
+                                  ".param ctrl_standby_uw = ab\n.param ctrl_library_v = 1.95\n",
+                                  ".param ctrl_standby_uw = -3\n.param ctrl_library_v = 1.95\n"])
+def test_include_garbled(text):
+    with pytest.raises(refresh_flow.FlowError):
+        refresh_flow.parse_include(text)
+
+
+def test_include_stale_either_way():
+    refresh_flow.check_include(24.33, 24.0)
+    with pytest.raises(refresh_flow.FlowError):
+        refresh_flow.check_include(30.0, 24.0)
+    with pytest.raises(refresh_flow.FlowError):
+        refresh_flow.check_include(24.0, 30.0)
+
+
+def test_committed_include_is_the_flow_figure_format():
+    power, volts = refresh_flow.parse_include(refresh_flow.STANDBY_INCLUDE.read_text())
+    assert power > 0 and volts == pytest.approx(refresh_flow.POWER_VOLTS)
