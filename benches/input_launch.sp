@@ -50,5 +50,5 @@ CPRE  PRE_B 0 52f
 CSAE  SAE   0 85f
 
 @INITIAL@
-.options method=gear
+.options klu method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 bypass=1
 .end

@@ -26,7 +26,7 @@ RCLK clk_source CLK 100
 
 .model cpu_script d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gamet_cosim_refresh_stby.vvp"]
 
-.options klu method=gear
+.options klu method=gear bypass=1
 
 .save i(VSUPPLY) v(vdd_source) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) v(CLK) v(STBY)
 .save v(xm.wwl5) v(xm.rwl5) v(xm.vpp) v(xm.awake) v(s_now) v(s_ready)

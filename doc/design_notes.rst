@@ -1767,19 +1767,6 @@ reference's time constant for a step from code 4 to 12 with four sense
 amplifiers on REF is 10.9 ns at ss, over the 10 ns of the architecture
 (section 4), as note 2.2 found at code 10.
 
-10. Trim logic
-==============
-
-10.1 Start ignored during a search
-----------------------------------
-
-The trim bench's restart cases pulse start again in the middle of search A
-and of search B. The controller took start only in IDLE, so the first run
-carried on and done rose 22 and 10 cycles after the second pulse, where a
-whole trim takes 30. The bench counted one failure in each case. A start
-in any state now begins a whole new trim, and a single start runs as
-before. The read bench's sequencer, which pulses start once, is unchanged.
-
 9.4 Step halving of the model bench
 -----------------------------------
 
@@ -1820,6 +1807,19 @@ deck as configured, the figures moved as below.
    * - code spread, march errors
      - 0, 0
      - 0, 0
+
+10. Trim logic
+==============
+
+10.1 Start ignored during a search
+----------------------------------
+
+The trim bench's restart cases pulse start again in the middle of search A
+and of search B. The controller took start only in IDLE, so the first run
+carried on and done rose 22 and 10 cycles after the second pulse, where a
+whole trim takes 30. The bench counted one failure in each case. A start
+in any state now begins a whole new trim, and a single start runs as
+before. The read bench's sequencer, which pulses start once, is unchanged.
 
 11. Refresh sequencer
 =====================
@@ -1941,6 +1941,42 @@ standby current moved from 4.352 to 4.403 uA at ff and from 0.453 to
 0.490 uA at sf (8%), and the written-back SN at sf by up to 10 mV. The
 bench keeps the default tolerances, as the standby bench does.
 
+The whole CI run with the refresh benches was estimated at 43 to 45
+minutes, over the 40 minutes that it must keep, so ``bypass=1`` alone was
+tried, with the default tolerances otherwise. Both decks were run by
+``signoff sim`` at ff and sf on the circuits of commit a4af16d, at the same
+time on the 8-core machine, with four other ngspice runs beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure at ff; at sf
+     - Default
+     - bypass=1
+   * - Idle standby current before the burst (uA)
+     - 2.3356; 0.4500
+     - 2.3507 (+0.65%); 0.4649 (+3.3%)
+   * - Burst charge (pC)
+     - 34.979; 24.374
+     - 34.990; 24.382
+   * - Macro's average with refresh (uA)
+     - 4.4226; 1.9543
+     - 4.4376 (+0.34%); 1.9689 (+0.75%)
+   * - Restore, written-back SN over the fresh write (mV)
+     - 31.655; 32.249
+     - 31.307; 32.181
+   * - Errors
+     - 0; 0
+     - 0; 0
+   * - CPU-seconds
+     - 446; 435
+     - 387; 350
+
+The standby_refresh row moved from 16.898 to 16.913 uA at ff (0.09%), and
+every move errs towards a higher current. The bench now runs with
+``bypass=1``.
+
 12.5 Step halving
 -----------------
 
@@ -1963,3 +1999,56 @@ same circuit and stimulus as now and judged the return to standby as note
      - errors 0, 0; idle 4.352, 4.359 uA; burst 68.68, 68.69 pJ; average
        with refresh 6.345, 6.352 uA; restore 31.57, 31.61 mV
      - 0.35% (idle after the burst)
+
+13. Input timing
+================
+
+13.1 CPU time of the input timing bench
+---------------------------------------
+
+The input timing bench took 982 and 974 CPU-seconds at ss and ff (252
+simulations a corner) with ngspice's default tolerances and ``method=gear``.
+With the whole CI run estimated over its 40 minutes, the bench was run at
+ff with the march's solver settings (``klu``, reltol=2e-3, vntol=1e-5,
+abstol=1e-10, bypass=1), and once more with those settings and its maximum
+step halved from 0.1 to 0.05 ns in a scratch copy of the bench. Each run
+was a ``signoff sim`` of the input timing bench at ff on the circuits of
+commit a4af16d, on the 8-core machine with five to seven other runs beside
+it. The table gives every figure that differs between the runs, in ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure at ff (ns)
+     - Default, 0.1 ns cap
+     - March settings, 0.1 ns cap
+     - March settings, 0.05 ns cap
+   * - setup of STBY, the bench's setup_ns
+     - 0.219
+     - 0.234
+     - 0.219
+   * - setup of RE
+     - 0.094
+     - 0.094
+     - 0.078
+   * - hold of RE
+     - 0.063
+     - 0.078
+     - 0.063
+   * - setup of DIN
+     - -0.094
+     - -0.078
+     - -0.078
+   * - CPU-seconds
+     - 974
+     - 359
+     - 504
+
+Every other figure (setup and hold of A, CS and WE, hold of STBY and DIN,
+the bench's hold_ns of 0.125 ns) is the same in all three runs. Each move
+is one step of the bisection, which stops within 16 ps of the boundary, so
+the runs agree to the bench's own resolution, and the halved step moves no
+figure by more than that either. The bench now runs with the march's
+settings. The stated setup and hold (1.0 and 0.5 ns) keep more than
+0.5 ns and 0.25 ns to every figure.
