@@ -14,13 +14,15 @@ VSUPPLY vdd_source 0 {vdd}
 RSUPPLY vdd_source VDD 1
 
 * Edge k is at 20 ns + k x 40 ns. The script writes row 5 at edge 5, reads
-* its word 3 at edge 6 and enters standby with STBY rising after that edge,
-* pulses refresh_now in standby, leaves standby 26 cycles after the pulse and
-* reads the row back. The sequencer clears STBY after edge 21, reads at edges
-* 24 to 27, writes back at edge 29 and raises STBY after that edge. The CPU
-* leaves standby, and STBY falls, after edge 47, and it reads at edges 50 to
-* 53. Word 3 reads 0000, so DOUT holds 0000 through standby, the state in
-* which the sense amplifiers' output latches leak more at ff.
+* its word 3 at edge 6 and enters standby, with STBY rising after edge 7,
+* one cycle after the read's cycle. It pulses refresh_now in standby,
+* leaves standby 26 cycles after the pulse and reads the row back. The
+* sequencer clears STBY after edge 21, reads at edges 24 to 27, writes back
+* at edge 29 and raises STBY after edge 30, one cycle after the
+* write-back's. The CPU leaves standby, and STBY falls, after edge 47, and
+* it reads at edges 50 to 53. Word 3 reads 0000, so DOUT holds 0000 through
+* standby, the state in which the sense amplifiers' output latches leak
+* more at ff.
 VCLK clk_source 0 PULSE(0 {vdd} 19.9n 0.2n 0.2n 19.8n 40n)
 RCLK clk_source CLK 100
 

@@ -60,12 +60,14 @@ def test_standby_script_matches_the_deck(tmp_path):
     assert found == ([(5, "write", ROW, None, pattern), (6, "read", ROW, 3, None)]
                      + reads(24) + [(29, "write", ROW, None, pattern)] + reads(50))
 
-    # two wake cycles before each first read, STBY back in the cycle after
-    # the write-back
+    # STBY reaches the macro one cycle after the cycle of the last access
+    # (the read at edge 6, the write-back at edge 29): it rises after edges
+    # 7 and 30. Two wake cycles come before each first read.
     standby = [cycle[6] for cycle in cycles]
-    assert standby[7:22] == [1] * 15
-    assert standby[22:30] == [0] * 8
-    assert standby[30:48] == [1] * 18
+    assert standby[6:8] == [0, 0]
+    assert standby[8:22] == [1] * 14
+    assert standby[22:31] == [0] * 9
+    assert standby[31:48] == [1] * 17
     assert standby[48:] == [0] * 12
 
 
