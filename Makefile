@@ -56,11 +56,17 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run even when the first fails, and the pending list is
-# printed after them either way.
+# printed after them either way. The drawn column's configuration runs on two
+# cores beside the macro's, and its output is printed after the macro's.
+COLUMN_LOG := build/signoff/column.log
+
 signoff: build
+	mkdir -p build/signoff
 	status=0; \
+	$(SIGNOFF) run -j 2 $(COLUMN) > $(COLUMN_LOG) 2>&1 & column=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
-	$(SIGNOFF) run $(COLUMN) || status=1; \
+	wait $$column || status=1; \
+	cat $(COLUMN_LOG); \
 	exit $$status
 
 pending:

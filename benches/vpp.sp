@@ -192,7 +192,7 @@ RWBL15 wblodd_source WBL15 100
 VRBL rbl_source 0 {vdd}
 RRBL rbl_source RBL 100
 
-.options method=gear
+.options klu method=gear
 .save v(VPP) v(xvpp.ref) v(xvpp.ready) v(VDD) i(VIDD_VPP) v(WWL0) v(WWL1) v(WWL2) v(WWL3) v(WWL4) v(WWL5) v(WWL6) v(WWL7) v(WWL8) v(WWL9) v(WWL10) v(WWL11) v(WWL12) v(WWL13) v(WWL14) v(WWL15)
 
 .control

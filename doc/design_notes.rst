@@ -219,6 +219,48 @@ expression and gave an empty value, which a small deck in a scratch folder
 showed before the read bench was run. The sums now use ``gt``, and ``if``
 lines, which ngspice parses as expressions, keep ``>``.
 
+1.12 CI cost with the refresh sequencer
+--------------------------------------
+
+The CI run of commit 0e29f8d, the first with the refresh benches and the
+input timing bench, took 43.5 minutes (2608 s) on 8 cores, over the 40
+minutes that it must keep: signoff's spec check of the macro 2349 s, its
+fault check 143 s and the drawn column's configuration about 117 s. The
+runs printed 16,070 CPU-seconds in all (the offset samples, about 400
+more, print none): read 6762 over 15 runs, march 2444, refresh_stby 2001,
+refresh 860, input_timing 833, vpp 792, model 609, stby_entry 494,
+retention 461, address 252, refresh_flow 170, energy 116, trim_flow 102,
+standby 100 and refresh_rtl 50. The run folders showed that signoff
+started the benches of the locked rows first and then those of the
+project's rows in the order of the rows, so the refresh and input timing
+benches, 6 to 7 CPU-minutes a run, started 26 to 33 minutes into the run
+and held the last minutes on a few cores. A list schedule of the printed
+CPU times on 8 cores gives 2384 s in that order, against the 2349 s
+measured.
+
+Three changes were made.
+
+1. The rows of the refresh benches and of the input timing bench come
+   first among the project's rows. The same schedule gives 2141 s.
+2. The vpp bench uses KLU, as the benches of the whole macro do. A ``signoff
+   sim`` of the vpp bench at tt took 106 CPU-seconds against 170 in the CI
+   run, and every row's figure agreed to the printed digits (vpp_peak
+   2.087844 V, wwl_peak 2.09011 V, vpp_floor 2.03009 V, vpp_overshoot
+   35.274 mV, vpp_after_write 87.9628 mV, vpp_wake 35.037 ns) but
+   vpp_startup, 48.0049 against 48.0043 ns.
+3. The drawn column's configuration runs on two cores beside the macro's
+   (the Makefile's signoff target), and its output is printed after the
+   macro's.
+
+Three other cuts were tried in single ``signoff sim`` runs and not taken.
+``bypass=1`` in the refresh bench took 310 against 433 CPU-seconds at sf,
+but its restore figure rose from 10.93 to 20.04 mV, over the row's 20 mV.
+A standby refresh script with 5 fewer standby cycles (2.02 instead of
+2.22 us) took 17% less CPU time, but its idle windows then lay closer to
+the standby entry and to the burst, and the idle current rose by 1.1% at
+ff and by 6.6% at sf. KLU in the offset bench took 1.6 times longer at tt
+and moved the sigma of its 30 samples from 3.96 to 4.10 mV.
+
 2. Reference
 ============
 
