@@ -261,6 +261,13 @@ the standby entry and to the burst, and the idle current rose by 1.1% at
 ff and by 6.6% at sf. KLU in the offset bench took 1.6 times longer at tt
 and moved the sigma of its 30 samples from 3.96 to 4.10 mV.
 
+The CI run of commit 55744d5, with the three changes, took 36.5 minutes
+(2188 s): the macro's spec check 2052 s and its fault check 131 s, with the
+drawn column's configuration beside them on two cores (its spec check
+213 s and its fault check 238 s). Every figure was that of the run of
+commit 0e29f8d, but for vpp_startup and vpp_wake, which moved by at most
+1.7 ps.
+
 2. Reference
 ============
 

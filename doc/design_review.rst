@@ -356,9 +356,11 @@ work and name the part that will cover them.
      - medium
      - The decoder's clock buffer is held with CLK low while the latched
        STBY is high, and the standby bench measures both windows. The
-       refresh sequencer's own share is later work.
+       refresh sequencer counts the interval on a gated clock and sleeps
+       between bursts.
      - standby bench, ``idd_stopped_ua`` and ``idd_running_ua``;
-       standby_current takes the higher (design notes, note 4.9)
+       standby_current takes the higher (design notes, note 4.9); the
+       control top's share in the standby_refresh row (not met, pending)
    * - R30
      - A refresh burst in an idle cycle replaces the DOUT that a CPU reads
        late.
@@ -373,7 +375,10 @@ work and name the part that will cover them.
 The landing that built the model, the trim logic and the datasheet was
 reviewed by rerunning its CI on a clean clone and by reading the model, the
 trim controller, its SDC and the datasheet. The findings below are about
-what the figures did not show. All four are fixed.
+what the figures did not show. R31, R32 and R34 are fixed. R33's fix
+halved the macro's standby current, but the row that it asks for is not
+met, and it stays on the pending list with its best figure. Every cover
+named below ran in the CI run of commit 55744d5.
 
 .. list-table::
    :header-rows: 1
@@ -414,8 +419,8 @@ what the figures did not show. All four are fixed.
      - The decoder and the DIN registers use 0.18 um channels (3.64 to
        1.78 uA at ff with CLK stopped), and the control top clocks only a
        prescaler and its clock gates' latches in standby (152 to 24.3 uW).
-       The average with refresh is a project row. It is still over 5 uA,
-       and stays pending with its best figure.
+       The average with refresh is a project row. It is still over 5 uA
+       (16.9 uA at ff), and stays pending with its best figure.
      - standby_refresh row (refresh_stby bench with the flow's standby
        power); design notes 5.10 and 11.4
    * - R34
@@ -424,7 +429,7 @@ what the figures did not show. All four are fixed.
      - low
      - The plate and the regulation loop are held until the switch is on,
        a 450 fF capacitor holds VPP between writes only, and the bootstrap
-       capacitor grew to 730 fF. VPP now stays within 73 to 175 mV of VDD
+       capacitor grew to 730 fF. VPP now stays within 73 to 169 mV of VDD
        after a write.
      - vpp_after_write row (vpp bench, every corner); design note 4.12
 

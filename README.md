@@ -13,7 +13,8 @@ starts above the gated diode's threshold and the diode lifts it further when
 the read word line rises. The read bit line is sensed near full swing against
 a reference at mid rail. Column 4g of each group is drawn in Magic from the
 kit's device generators, and every bench that places it simulates its
-extracted netlist.
+extracted netlist. A refresh sequencer beside the macro keeps every stored 1
+readable without the CPU's help, in normal use and in standby.
 
 ## 1. Block diagram
 
@@ -41,41 +42,51 @@ drives DOUT[g], and CS selects column 4g+CS in every group.
 ## 2. Results
 
 The tables below give every row at every corner as the benches printed it
-in the whole `signoff run` of `.ci/run` on a fresh clone of commit d7c6176
-(8 cores). Both configurations ended SIGNOFF PASS, and signoff/pending is
-empty. Read rows hold three fixed-seed dies at each corner, the offset row
-30. The margin and access rows run on the extracted drawn column (column
-4g of every group) with the other 15 columns as schematics with estimated
-wire loads. Every other transistor row is from the schematic, with the
-drawn column extracted wherever the bench places it. Signoff's own table
-prints "met on the schematic" for the rows of the macro's configuration,
-which is of kind models. The model rows come from the real-number model,
-whose parameters the model bench takes from block runs at the same corner.
+in the whole `signoff run` of `.ci/run` on a fresh clone of commit 55744d5
+(8 cores). The drawn column's configuration ended SIGNOFF PASS. The
+macro's ended SIGNOFF OPEN, with one row failing, standby_refresh, which
+signoff/pending lists as unmet after three recorded attempts with its best
+figure (section 2.2). Read rows hold three fixed-seed dies at each corner,
+the offset row 30. The margin and access rows run on the extracted drawn
+column (column 4g of every group) with the other 15 columns as schematics
+with estimated wire loads. Every other transistor row is from the
+schematic, with the drawn column extracted wherever the bench places it.
+Signoff's own table prints "met on the schematic" for the rows of the
+macro's configuration, which is of kind models. The model rows come from
+the real-number model, whose parameters the model bench takes from block
+runs at the same corner. The logic rows come from Icarus and from the
+stock OpenROAD flow.
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
 | march_typical, march (errors of 64 words) | 0 | 0 | 0 | 0 | 0 | 0 | march bench, extracted column |
-| read_margin, worst die (mV) | at least 60 | 800 | 734 | 833 | 721 | 734 | read bench, extracted column |
-| read_access, worst die (ns) | at most 10 | 5.10 | 7.83 | 3.80 | 6.77 | 6.37 | read bench, extracted column |
-| trim_balance, worst die (LSB) | at most 2 | 1.25 | 1.31 | 1.15 | 1.22 | 1.23 | read bench, column 4g extracted, 4g+1 schematic |
+| read_margin, worst die (mV) | at least 60 | 807 | 741 | 837 | 727 | 741 | read bench, extracted column |
+| read_access, worst die (ns) | at most 10 | 5.65 | 8.48 | 4.22 | 7.53 | 6.96 | read bench, extracted column |
+| trim_balance, worst die (LSB) | at most 2 | 0.99 | 1.06 | 0.89 | 0.95 | 0.97 | read bench, column 4g extracted, 4g+1 schematic |
 | sense_offset, sigma of 30 (mV) | at most 8 | 3.96 | 3.51 | 5.50 | 3.86 | 3.64 | offset bench, schematic |
 | retention, errors at 10 us | 0 | | | 0 (1.62 V, 70 C) | | | retention bench |
-| read_energy (pJ) | at most 6 | 5.83 | | | | | energy bench, extracted column |
-| model_access, error (%) | at most 15 | 0.77 | 0.39 | 0.74 | 0.79 | 0.30 | model bench, model against the extracted column |
+| read_energy (pJ) | at most 6 | 5.84 | | | | | energy bench, extracted column |
+| model_access, error (%) | at most 15 | 0.69 | 0.75 | 0.97 | 1.11 | 0.70 | model bench, model against the extracted column |
 | trim_bench, failures | 0 | 0 | | | | | trim_rtl bench, RTL on the model's array |
 | trim_reset, unknown outputs | 0 | 0 | | | | | trim_rtl bench, Icarus |
 | trim_routed, DRC violations | 0 | 0 | | | | | trim_flow, routed sky130hd |
-| trim_slack_slow, 5% derate (ns) | at least 0 | 0.808 | | | | | trim_flow, ss_100C_1v60 |
-| trim_slack_fast, 5% derate (ns) | at least 0 | 0.126 | | | | | trim_flow, ff_n40C_1v95 |
+| trim_slack_slow, 5% derate (ns) | at least 0 | 0.835 | | | | | trim_flow, ss_100C_1v60 |
+| trim_slack_fast, 5% derate (ns) | at least 0 | 0.124 | | | | | trim_flow, ff_n40C_1v95 |
+| refresh_bench, failures | 0 | 0 | | | | | refresh_rtl bench, control top on the model's array at sf |
+| refresh_reset, unknown outputs | 0 | 0 | | | | | refresh_rtl bench, Icarus |
+| refresh_routed, DRC violations | 0 | 0 | | | | | refresh_flow, routed sky130hd |
+| refresh_slack_slow, 5% derate (ns) | at least 0 | 0.642 | | | | | refresh_flow, ss_100C_1v60 |
+| refresh_slack_fast, 5% derate (ns) | at least 0 | 0.164 | | | | | refresh_flow, ff_n40C_1v95 |
 | retention_100us, stretch | 0 | | | 0 (1.62 V, 70 C) | | | retention bench |
-| standby_current, stretch (uA) | at most 5 | | | 4.21 | | | standby bench, higher of CLK stopped and running |
+| standby_current, stretch (uA) | at most 5 | | | 2.31 | | | standby bench, higher of CLK stopped and running |
 
-Every locked row is met, and so are both stretch rows. The trim balance
-rose from 1.00 to 1.15 LSB at the corners of the run of commit ab54f49 to
-1.15 to 1.31 LSB here. The die without mismatch is unchanged at tt (1.066
-against 1.057 LSB), and the decoder gained devices, which changes which
-mismatch draw each device of the netlist takes, so the three dies are not
-the earlier ones (design notes, note 5.9).
+Every locked row is met, and so are both stretch rows. Since the CI run of
+commit d7c6176 the decoder and the DIN registers moved to 0.18 um channels
+(design notes, note 5.10) and the VPP precharge switch is sequenced ahead
+of the bootstrap capacitor's bottom plate (note 4.12). Standby current fell
+from 4.21 to 2.31 uA, the access rose by 0.4 to 0.8 ns with the slower
+decoder and SAE chain, and the trim balance fell from 1.15 to 1.31 LSB to
+0.86 to 1.06 LSB.
 
 The drawn column's own configuration, signoff/column.toml, holds the row
 below on the extracted column alone, from the same CI run, with WWL driven
@@ -85,21 +96,52 @@ at 1.90 V, the floor of the vpp_floor row.
 |---|---|---|---|---|---|---|---|
 | column_margin, worst die (mV) | at least 60 | 803 | 734 | 843 | 719 | 734 | column bench, extracted |
 
+### 2.1 The project's own rows
+
 The project's own rows, from the same run, are below.
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
 | stby_entry, errors of 4 reads | 0 | 0 | 0 | 0 | 0 | 0 | stby_entry bench, extracted column |
-| model_retention, worst cell of 1,000 dies (us) | at least 100 | | | 903 (1.62 V, 70 C) | | | model bench, model |
+| retention_sf, errors at 10 and 100 us | 0 | | | | 0 (1.62 V, 70 C) | | retention bench |
+| model_retention, worst cell of 1,000 dies (us) | at least 100 | | | 922.9 (1.62 V, 70 C) | | | model bench, model |
 | sense_range, slowest decision over codes 0 to 15 and both data (ns) | at most 4 | 0.55 | 0.81 | 0.41 | 0.72 | 0.67 | sense_range bench, schematic |
 | sense_range_errors | 0 | 0 | 0 | 0 | 0 | 0 | sense_range bench, schematic |
 | address (errors of 20 words) | 0 | 0 | | | | | address bench, extracted column |
-| vpp_peak (V) | at most 2.15 | 2.076 | 2.078 | 2.081 | 2.050 | 2.082 | vpp bench, schematic |
-| wwl_peak (V) | at most 2.15 | 2.076 | 2.085 | 2.075 | 2.060 | 2.089 | vpp bench, schematic |
-| vpp_floor (V) | at least 1.90 | 2.037 | 1.943 | 2.047 | 1.954 | 1.940 | vpp bench, schematic |
-| vpp_overshoot (mV) | at most 60 | 13.5 | 13.7 | 4.7 | 13.3 | 22.9 | vpp bench, schematic |
-| vpp_startup (ns) | at most 80 | 47.7 | 77.1 | 40.0 | 58.2 | 58.2 | vpp bench, schematic |
-| vpp_wake (ns) | at most 80 | 35.0 | 45.2 | 39.3 | 51.7 | 37.0 | vpp bench, schematic |
+| vpp_peak (V) | at most 2.15 | 2.088 | 2.067 | 2.099 | 2.049 | 2.086 | vpp bench, schematic |
+| wwl_peak (V) | at most 2.15 | 2.090 | 2.068 | 2.102 | 2.050 | 2.088 | vpp bench, schematic |
+| vpp_floor (V) | at least 1.90 | 2.030 | 1.921 | 2.036 | 1.959 | 1.920 | vpp bench, schematic |
+| vpp_overshoot (mV) | at most 60 | 35.3 | 28.8 | 34.5 | 28.4 | 38.4 | vpp bench, schematic |
+| vpp_startup (ns) | at most 80 | 48.0 | 77.2 | 39.9 | 58.3 | 58.2 | vpp bench, schematic |
+| vpp_after_write, VPP below VDD after a write (mV) | at most 200 | 88.0 | 73.4 | 168.9 | 78.5 | 75.1 | vpp bench, schematic |
+| vpp_wake (ns) | at most 80 | 35.0 | 45.2 | 40.4 | 51.6 | 37.0 | vpp bench, schematic |
+| refresh_can_fail, cells and reads lost with refresh off | at least 1 | 3231 | | | | | refresh_rtl bench, control top on the model's array at sf |
+| input_setup, worst input (ns) | at most 1.0 | | 0.422 | 0.234 | | | input timing bench, schematic |
+| input_hold, worst input (ns) | at most 0.5 | | 0.234 | 0.125 | | | input timing bench, schematic |
+| clk_to_dout, worst die (ns) | at most 12 | | 9.63 | 4.79 | | | read bench, extracted column |
+| refresh_errors, row read back after 100 us and a burst | 0 | | | 0 (1.62 V, 70 C) | 0 (1.62 V, 70 C) | | refresh bench, schematic, control top in d_cosim |
+| refresh_restore, written-back SN over a fresh write (mV) | at most 20 | | | 15.7 (1.62 V, 70 C) | 10.9 (1.62 V, 70 C) | | refresh bench |
+| refresh_stby_errors, row refreshed from standby | 0 | 0 | 0 | 0 | 0 | 0 | refresh_stby bench, schematic, control top in d_cosim |
+| standby_refresh, average standby current with refresh (uA) | at most 5 | | | 16.9, unmet | | | refresh_stby bench and refresh_flow |
+
+### 2.2 Open: standby current with refresh
+
+standby_refresh is the one row not met. With a burst from standby every
+400 cycles the macro averages 4.44 uA at ff (1.98 V, 70 C): 2.35 uA of
+idle standby current with CLK running and 35.0 pC in a burst window of
+17 cycles.
+The control top's standby power from its flow at the fast library
+(ff_n40C_1v95) is 24.3 uW, 12.5 uA at 1.95 V, and the sum is 16.9 uA
+against 5 uA. Four recorded attempts brought it there: the decoder's and
+the DIN registers' 0.18 um channels (design notes, note 5.10, 3.64 to
+1.78 uA of macro standby current with CLK stopped), and three changes to
+the control top's clocks (note 11.4, 152 to 24.3 uW). What remains of the
+control top's power is its prescaler's four flip-flops and three clock
+root buffers on the free-running CLK, and the control top alone is over
+5 uA at this library corner, so the row stays on the pending list with
+its best figure.
+
+### 2.3 Further figures
 
 The read bench prints each die's trim result and its sense timing. Every
 die at every corner trimmed to h0 = 15, l1 = 0 and code 8. The table gives
@@ -108,41 +150,41 @@ against the time from RWL 50% to SAE 50%, over the three dies.
 
 | Figure (ns) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| stored 1 within 3 LSB of VSS | 0.82 to 0.91 | 1.12 to 1.24 | 0.69 to 0.76 | 0.96 to 1.01 | 1.04 to 1.18 |
-| SAE after RWL | 3.23 to 3.34 | 4.57 to 4.76 | 2.51 to 2.58 | 4.16 to 4.32 | 3.64 to 3.80 |
+| stored 1 within 3 LSB of VSS | 0.84 to 0.90 | 1.13 to 1.23 | 0.70 to 0.75 | 0.96 to 1.01 | 1.05 to 1.15 |
+| SAE after RWL | 3.68 to 3.80 | 5.19 to 5.38 | 2.87 to 2.95 | 4.84 to 5.04 | 4.18 to 4.34 |
 
 The march prints the figures below over the whole macro, and the vpp bench
 the last two, from the same run.
 
 | Figure | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|
-| VPP peak over the whole run (V) | 2.081 | 2.070 | 2.079 | 2.056 | 2.089 | march bench |
-| WWL peak over the whole run (V) | 2.083 | 2.070 | 2.092 | 2.057 | 2.090 | march bench |
-| Largest gate-oxide voltage of the cells (V) | 2.083 | 2.070 | 2.091 | 2.057 | 2.090 | march bench, columns 1 and 2 of group 0 |
-| Lowest VPP inside the write pulses (V) | 2.034 | 2.006 | 2.041 | 2.012 | 2.037 | march bench |
-| VPP peak of a write in the wake cycle (V) | 1.81 | 1.63 | 2.04 | 1.62 | 1.62 | vpp bench |
-| VPP reference within 1% after AWAKE (ns) | 35.0 | 45.2 | 39.3 | 51.7 | 37.0 | vpp bench |
+| VPP peak over the whole run (V) | 2.091 | 2.065 | 2.102 | 2.058 | 2.101 | march bench |
+| WWL peak over the whole run (V) | 2.093 | 2.066 | 2.102 | 2.059 | 2.101 | march bench |
+| Largest gate-oxide voltage of the cells (V) | 2.093 | 2.066 | 2.102 | 2.059 | 2.101 | march bench, columns 1 and 2 of group 0 |
+| Lowest VPP inside the write pulses (V) | 2.024 | 1.994 | 2.046 | 1.997 | 2.027 | march bench |
+| VPP peak of a write in the wake cycle (V) | 1.81 | 1.62 | 2.05 | 1.62 | 1.62 | vpp bench |
+| VPP reference within 1% after AWAKE (ns) | 35.0 | 45.2 | 40.4 | 51.6 | 37.0 | vpp bench |
 
 The VPP generator's reference is a bandgap near 1.2 V. While awake it
-draws 4.1 to 6.5 uA (4.9 uA at tt, 0.35 pJ of the read cycle) and 0.02 to
-0.19 uA in standby. The boost stays off for 37 to 61 ns after AWAKE rises,
-so a write in the cycle that clears STBY runs unboosted and never meets
-the bandgap's start-up overshoot. Reads and writes must still wait for the
-wake-up time of two cycles.
+draws 4.1 to 6.6 uA (5.0 uA at tt, 0.36 pJ of the read cycle) and 0.02 to
+0.24 uA in standby. The boost stays off for 37 to 61 ns after AWAKE rises,
+so a write in the cycle that clears STBY runs unboosted at every corner but
+ff and never meets the bandgap's start-up overshoot. Reads and writes must
+still wait for the wake-up time of two cycles.
 
-The read energy of 5.83 pJ at tt divides into the decoder (1.25 pJ), the
+The read energy of 5.84 pJ at tt divides into the decoder (1.29 pJ), the
 reference (1.05 pJ), the write drivers (0.02 pJ), the VPP generator
-(0.35 pJ) and the columns with their sense amplifiers (3.16 pJ), from the
+(0.36 pJ) and the columns with their sense amplifiers (3.13 pJ), from the
 supply pins of the same transient.
 
 | Consumer | Plan budget (pJ) | Measured (pJ) |
 |---|---|---|
-| Row decoder, SAE chain, column decode, CLK | 0.60 | 1.25 |
+| Row decoder, SAE chain, column decode, CLK | 0.60 | 1.29 |
 | Reference string | 2.03 | 1.05 |
-| Columns: bit lines, RWL loads, precharge, sense amplifiers | 1.78 | 3.16 |
+| Columns: bit lines, RWL loads, precharge, sense amplifiers | 1.78 | 3.13 |
 | Write drivers and DIN clock gate | | 0.02 |
-| VPP generator | | 0.35 |
-| Total | 4.41, limit 6 | 5.83 |
+| VPP generator | | 0.36 |
+| Total | 4.41, limit 6 | 5.84 |
 
 The standby bench reads word (0, 0) before standby, so DOUT rests at 0000,
 the state whose output latches leak more, and then holds standby with CLK
@@ -152,37 +194,48 @@ DIN clock gate's local phases. Its figures at ff are below.
 
 | Supply pin (uA) | CLK stopped | CLK running |
 |---|---|---|
-| VDD_DEC, decoder | 1.21 | 1.54 |
-| VDD_WRITE, write drivers and DIN clock gate | 0.83 | 1.16 |
-| VDD_VPP, VPP generator | 0.19 | 0.18 |
+| VDD_DEC, decoder | 0.04 | 0.29 |
+| VDD_WRITE, write drivers and DIN clock gate | 0.14 | 0.47 |
+| VDD_VPP, VPP generator | 0.24 | 0.23 |
 | VDD_REF, reference | 0.02 | 0.00 |
 | VDD, columns and sense amplifiers | 1.34 | 1.33 |
-| Total | 3.59 | 4.21 |
+| Total | 1.78 | 2.31 |
 
 The model's own figures, from the same run, are in the datasheet
-(doc/datasheet.rst, section 9). Its access time lies within 0.8% of the
+(doc/datasheet.rst, section 9). Its access time lies within 1.2% of the
 extracted column's at every corner, its worst cell of 1,000 dies keeps a
-stored 1 for 903 us at ff, 1.62 V and 70 C, and every one of its dies trims
-to code 8 at every corner.
+stored 1 for 922.9 us at ff, 1.62 V and 70 C and for 536.7 us at sf, the
+corner that sets the refresh interval, and every one of its dies trims to
+code 8 at every corner.
+
+### 2.4 Cost
 
 The CPU time of one run is given below, as the benches printed it in that
 CI run with all eight cores busy.
 
 | Bench | CPU time of one run |
 |---|---|
-| march, whole macro, one corner | 531 to 569 CPU-seconds |
-| read, one die | 338 to 515 CPU-seconds |
-| address, tt | 189 CPU-seconds |
-| vpp, one corner | 96 to 113 CPU-seconds |
-| stby_entry, one corner | 66 to 72 CPU-seconds |
-| model, one corner | 88 to 96 CPU-seconds |
-| trim_flow | 111 CPU-seconds, 88 s of wall time |
-| energy, retention, standby | 78, 197 and 75 CPU-seconds |
+| march, whole macro, one corner | 477 to 510 CPU-seconds |
+| read, one die | 365 to 460 CPU-seconds |
+| address, tt | 246 CPU-seconds |
+| refresh, ff or sf | 374 and 384 CPU-seconds |
+| refresh_stby, one corner | 346 to 366 CPU-seconds |
+| input_timing, ss or ff | 319 and 348 CPU-seconds (252 simulations) |
+| vpp, one corner | 98 to 117 CPU-seconds |
+| stby_entry, one corner | 84 to 109 CPU-seconds |
+| model, one corner | 86 to 107 CPU-seconds |
+| retention at ff and at sf | 240 and 226 CPU-seconds |
+| trim_flow | 101 CPU-seconds, 84 s of wall time |
+| refresh_flow | 166 CPU-seconds, 136 s of wall time |
+| refresh_rtl | 53 CPU-seconds |
+| energy, standby | 115 and 93 CPU-seconds |
 
-The whole CI run took 29.8 minutes on 8 cores, with nothing else running,
-inside the 35 minutes of the plan (signoff's spec check 1501 s, its fault
-check 168 s). The run before it, of commit 5da8941, took 32.8 minutes with
-the same figures but for the standby current (design notes, note 4.11).
+The whole CI run took 36.5 minutes (2188 s) on 8 cores, with nothing else
+running, inside the 40 minutes that it must keep: signoff's spec check of
+the macro took 2052 s and its fault check 131 s, with the drawn column's
+configuration on two cores beside them. The CI run of commit 0e29f8d, the
+first with the refresh benches, took 43.5 minutes before the rows were
+reordered and the vpp bench moved to KLU (design notes, note 1.12).
 
 ## 3. Blocks
 
@@ -218,6 +271,16 @@ VDD_VPP, VDD_WRITE, VDD_REF) beside VDD, which feeds the columns. They are
 joined on the chip's rail. The benches join them through 1 mohm, whose
 currents give each block's share of the energy and of the standby current.
 
+The macro's control pins are driven by the control top gamet_ctrl (rtl/),
+which joins the refresh sequencer gamet_refresh, the trim logic gamet_trim
+and the test-mode select, so that each pin has one driver. The sequencer
+refreshes one row every 400 cycles (16 us) with a burst of four reads and a
+write-back that no CPU access can split, holds READY low while a burst or a
+wake-up holds the macro, and wakes the macro from standby for a due row.
+The interval comes from the model's shortest retention over the five
+corners at 1.62 V and 70 C, 536.7 us at sf, with a factor of 2.10 to the
+longest gap between two refreshes of a row (datasheet, section 11).
+
 The drawn column measures 22.15 x 97.36 um (2156.4 um2, reported by the
 sign-off from the layout). Its periphery fits the 22.84 um of the four
 columns that share the sense amplifier. doc/gamet_column_layout.png shows
@@ -230,11 +293,11 @@ it, made by doc/plot_layout.py from the GDS that `make layout` writes.
 | cells/ | one SPICE subcircuit a leaf block |
 | macro/ | gamet_bitline (a schematic column with its estimated wire loads), gamet_outer and gamet_outer_load (columns 4g+2 and 4g+3, whole or as the loads they present), gamet_group and gamet_macro |
 | layout/ | gamet_column.tcl, the Magic script that draws the column |
-| rtl/ | gamet_trim.sv, the test-mode trim controller |
+| rtl/ | gamet_trim.sv, the test-mode trim controller; gamet_refresh.sv, the refresh sequencer; gamet_ctrl.sv, the control top that joins them with the test-mode select and drives the macro's pins |
 | model/ | the real-number SystemVerilog model (array, retention, margin, access, trim searches) and the model bench's Python |
-| flow/ | the trim controller's OpenROAD flow configuration, SDC and flow script |
-| tb/ | gamet_read_seq.sv, the read testbench's sequencer that runs the trim controller inside ngspice, and the trim controller's self-checking bench and reset test |
-| benches/ | ngspice decks (march, address, read, column, offset, sense_range, retention, energy, standby, stby_entry, vpp, vpp_sweep), the shared macro instance, the crossing configurations, the Python stimulus, read check and step-halving check, and the trim bench's runner |
+| flow/ | the OpenROAD flow configurations, SDCs and flow scripts of the trim controller and of the control top, and ctrl_standby.inc, the control top's standby power that refresh_flow.py writes from its flow |
+| tb/ | gamet_read_seq.sv, the read testbench's sequencer that runs the trim controller inside ngspice; gamet_cosim.sv, the scripted CPU with the control top that the refresh benches run inside ngspice; the self-checking benches and reset tests of the trim controller and the refresh sequencer; gamet_ctrl_standby.sv, the standby window that the control top's flow takes its activity from |
+| benches/ | ngspice decks (march, address, read, column, offset, sense_range, retention, energy, standby, stby_entry, vpp, vpp_sweep, refresh, refresh_stby, and input_launch, the template of the input timing bench), the shared macro instance and its d_cosim pins, the crossing configurations, the Python stimulus, read check, step-halving check and standby-with-refresh total, and the runners of the trim, refresh and input timing benches |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | tests/ | pytest tests of the project's own Python, their cases and the planted faults |
 | doc/ | datasheet, design review table, design notes, the plots and the scripts that make them |
@@ -260,8 +323,9 @@ own row), and then prints signoff/pending. `.ci/run` installs the Python
 packages and calls `make test`. The tools it needs from the machine are
 ngspice 45 with d_cosim, Icarus Verilog 13, Magic, GNU make, Python 3,
 `signoff`, and Yosys, OpenROAD and OpenSTA with OpenROAD-flow-scripts under
-$FLOW_HOME for the trim controller's flow, with the SKY130 kit under
-$PDK_ROOT.
+$FLOW_HOME for the flows of the trim controller and the control top, with
+the SKY130 kit under $PDK_ROOT. The drawn column's configuration runs on two
+cores beside the macro's, and its output is printed after the macro's.
 
 Two make targets run outside CI, and their results are recorded in the
 design notes:
@@ -272,8 +336,9 @@ design notes:
 | `make crossings` | each block's shortest bench and the march at four crossings beyond the locked corners (benches/crossings.toml) |
 
 `make sim` runs the march of the whole macro at the typical corner alone,
-`make layout` draws the column and `make trim-flow` runs the trim
-controller's flow script on its own. The model bench's decks are written
+`make layout` draws the column, and `make trim-flow` and `make
+refresh-flow` run the flow scripts of the trim controller and of the
+control top on their own. The model bench's decks are written
 from templates in model/decks, which `make step-check` does not halve, and
 their step halving is recorded by hand in the design notes (note 9.4).
 
