@@ -33,11 +33,12 @@ CASES = ([(f"refresh_{die:02d}", die, 1) for die in range(1, DIES + 1)]
          + [(f"off_{die:02d}", die, 0) for die in range(1, OFF_DIES + 1)])
 
 ACTIVITY = ["cycles", "reads", "writes", "held", "late", "standbys", "bursts",
-            "wake_bursts", "test_bursts", "preempts", "max_gap", "retention"]
+            "wake_bursts", "test_bursts", "preempts", "test_sessions", "max_gap",
+            "retention"]
 DATA = ["misreads", "cells_low", "writeback"]
 PROTOCOL = ["dropped", "stray", "broken", "replaced", "unwoken", "early_stby",
             "asleep_access", "stalled", "test_missed", "late_refresh", "unknown",
-            "unexercised"]
+            "unexercised", "trim_wrong"]
 FIELDS = ACTIVITY + DATA + PROTOCOL + ["failures", "lost"]
 
 CASE_LINE = re.compile(r"^case (\w+) seed (\d+) refresh ([01]): (.*)$")
@@ -145,7 +146,7 @@ def summary(results):
     on = [fields for fields in results.values() if fields["refresh"]]
     totals = {key: sum(fields[key] for fields in on)
               for key in ["reads", "writes", "held", "late", "standbys", "bursts",
-                          "wake_bursts", "test_bursts", "preempts"]}
+                          "wake_bursts", "test_bursts", "preempts", "test_sessions"]}
     totals["max_gap_cycles"] = max(fields["max_gap"] for fields in on)
     totals["retention_cycles"] = min(fields["retention"] for fields in results.values())
     return totals

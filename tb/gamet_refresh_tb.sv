@@ -19,12 +19,14 @@ module gamet_refresh_case #(
   localparam integer TAIL          = 200;
   localparam integer STALL_LIMIT   = 40;
   localparam integer TEST_LIMIT    = 24;
+  localparam integer TRIM_LIMIT    = 120;
   localparam integer HOT_ROWS      = 4;
   localparam integer READ_QUEUE    = 4;
 
   // A row is due every 16 N cycles, a due burst waits at most W requests,
   // and the write-back comes at most 16 cycles after the burst could start
-  // (a wake-up, or a test burst ahead of it, included).
+  // (a wake-up, or a test burst ahead of it, included). A row that falls due
+  // in test mode also waits for the trim, whose cycles are added to its limit.
   localparam integer ROW_INTERVAL  = 400;
   localparam integer WAIT_LIMIT    = 4;
   localparam integer GAP_LIMIT     = 16 * ROW_INTERVAL + WAIT_LIMIT + 16;
@@ -50,13 +52,20 @@ module gamet_refresh_case #(
   logic        stby;
   logic [3:0]  trim;
   logic [3:0]  dout;
+  logic        test_mode;
+  logic        trim_start;
+  logic        trim_busy;
+  logic        trim_done;
+  logic        trim_fail;
+  logic [3:0]  trim_high_zero;
+  logic [3:0]  trim_low_one;
 
   gamet_ctrl #(.ROW_INTERVAL(ROW_INTERVAL), .WAIT_LIMIT(WAIT_LIMIT)) ctrl (
     .clk, .rst_n,
     .cpu_we, .cpu_re, .cpu_a, .cpu_cs, .cpu_din, .cpu_stby, .ready, .cpu_dout,
     .refresh_en, .refresh_row, .refresh_now,
-    .test_mode(1'b0), .trim_start(1'b0),
-    .trim_busy(), .trim_done(), .trim_fail(), .trim_high_zero(), .trim_low_one(),
+    .test_mode, .trim_start,
+    .trim_busy, .trim_done, .trim_fail, .trim_high_zero, .trim_low_one,
     .we, .re, .a, .cs, .din, .stby, .trim, .dout
   );
 
@@ -98,6 +107,7 @@ module gamet_refresh_case #(
   integer test_bursts;
   integer preempts;
   integer max_gap;
+  integer test_sessions;
 
   // failures
   integer misreads;
@@ -115,6 +125,7 @@ module gamet_refresh_case #(
   integer late_refresh;
   integer unknown;
   integer unexercised;
+  integer trim_wrong;
 
   // -------------------------------------------------------------- CPU's view
   logic [15:0] shadow [16];
@@ -139,6 +150,15 @@ module gamet_refresh_case #(
   logic        test_waiting;
   logic [3:0]  test_row_due;
   integer      test_cycle;
+
+  // test mode: while the trim logic is busy, accesses that neither the CPU
+  // nor a burst in progress explains are its reads; cycles in test mode are
+  // added to each row's limit. trim_busy is taken at the falling edge, as it
+  // stood when the access was put on the pins.
+  logic        testing;
+  logic        busy_seen;
+  integer      allowance [16];
+  integer      session_from;
 
   function automatic logic [3:0] word_of(input logic [15:0] row_bits, input logic [1:0] select);
     for (int g = 0; g < 4; g++)
@@ -167,17 +187,29 @@ module gamet_refresh_case #(
         known = 1'b0;
   endfunction
 
+  // A row last restored before an open test session may also wait for it.
+  function automatic integer session_wait(input logic [3:0] row);
+    session_wait = (session_from >= 0 && last_restore[row] < session_from)
+                   ? cycle - session_from : 0;
+  endfunction
+
   task automatic restore(input logic [3:0] row);
     if (cycle - last_restore[row] > max_gap)
       max_gap = cycle - last_restore[row];
-    if (cycle - last_restore[row] > GAP_LIMIT)
+    if (cycle - last_restore[row] > GAP_LIMIT + allowance[row] + session_wait(row))
       late_refresh = late_refresh + 1;
     last_restore[row] = cycle;
+    allowance[row]    = 0;
   endtask
 
-  // an access that no CPU request explains opens a burst or is stray
+  // An access that no CPU request explains opens a burst or is stray. While
+  // the trim logic is busy a read is its own and a write is stray, so a
+  // burst that started there shows as a stray write-back.
   task automatic other_access(input logic reading);
-    if (reading && pin_cs == 2'd0) begin
+    if (testing && busy_seen) begin
+      if (!reading)
+        stray = stray + 1;
+    end else if (reading && pin_cs == 2'd0) begin
       burst_step = 1;
       burst_row  = pin_a;
       bursts     = bursts + 1;
@@ -206,6 +238,9 @@ module gamet_refresh_case #(
 
       if (!known({pin_we, pin_re, pin_stby, ready}))
         unknown = unknown + 1;
+      // the CPU's requests wait while the trim logic holds the pins
+      if (testing && busy_seen && ready !== 1'b0)
+        trim_wrong = trim_wrong + 1;
       writing = pin_we === 1'b1 && pin_stby === 1'b0;
       reading = !writing && pin_re === 1'b1 && pin_stby === 1'b0;
       access  = writing || reading;
@@ -291,6 +326,9 @@ module gamet_refresh_case #(
       end
     end
   end
+
+  always @(negedge clk)
+    busy_seen = trim_busy === 1'b1;
 
   // -------------------------------------------------------------- cells
   // Every stored 1 of a row must still be above the read threshold at the
@@ -407,7 +445,10 @@ module gamet_refresh_case #(
       request(1'b0, draw(0, 15), draw(0, 3), 16'd0);
   endtask
 
+  // Half the pulses are followed by a run of back-to-back reads, so that the
+  // burst that falls due must take the macro from a busy CPU.
   task automatic pulse_refresh();
+    integer count;
     refresh_row = 4'(draw(0, 15));
     refresh_now = 1'b1;
     @(negedge clk);
@@ -415,6 +456,65 @@ module gamet_refresh_case #(
     test_waiting = 1'b1;
     test_row_due = refresh_row;
     test_cycle   = cycle;
+    if (draw(0, 1) == 1) begin
+      count = draw(8, 20);
+      for (int index = 0; index < count; index++)
+        request(1'b0, draw(0, 15), draw(0, 3), 16'd0);
+    end
+  endtask
+
+  // A tester writes the checkerboard to row 0 and takes test mode, either at
+  // once, with the write on its way to the macro, or a few cycles after a
+  // refresh_now pulse, while the burst it starts is in progress. It pulses
+  // trim_start before the trim logic has the pins. When the trim is done it
+  // leaves test mode and reads at once. A good die trims to code 8 with
+  // h0 = 15 and l1 = 0.
+  task automatic test_session();
+    integer waited;
+    integer session_start;
+    test_sessions = test_sessions + 1;
+    request(1'b1, 0, 0, 16'hAAAA);
+    if (REFRESH && !test_waiting && draw(0, 1) == 1) begin
+      refresh_row = 4'(draw(0, 15));
+      refresh_now = 1'b1;
+      @(negedge clk);
+      refresh_now  = 1'b0;
+      test_waiting = 1'b1;
+      test_row_due = refresh_row;
+      test_cycle   = cycle;
+      repeat (draw(2, 5)) @(negedge clk);
+    end
+    testing       = 1'b1;
+    test_mode     = 1'b1;
+    trim_start    = 1'b1;
+    session_start = cycle;
+    session_from  = cycle;
+    @(negedge clk);
+    trim_start = 1'b0;
+    waited     = 1;
+    // a done left from the session before stays high until this start
+    while (trim_busy !== 1'b1 && waited < TRIM_LIMIT) begin
+      @(negedge clk);
+      waited = waited + 1;
+    end
+    while (!(trim_done === 1'b1 && trim_busy === 1'b0) && waited < TRIM_LIMIT) begin
+      @(negedge clk);
+      waited = waited + 1;
+    end
+    if (trim_done !== 1'b1 || trim_busy !== 1'b0 || trim_fail !== 1'b0 || trim !== 4'd8
+        || trim_high_zero !== 4'd15 || trim_low_one !== 4'd0)
+      trim_wrong = trim_wrong + 1;
+    testing   = 1'b0;
+    test_mode = 1'b0;
+    request(1'b0, draw(0, 15), draw(0, 3), 16'd0);
+    // every row not restored since the session began, and a test burst
+    // still waiting, may wait for the whole session and the hand-back
+    for (int row = 0; row < 16; row++)
+      if (last_restore[row] < session_start)
+        allowance[row] = allowance[row] + (cycle - session_start);
+    session_from = -1;
+    if (test_waiting)
+      test_cycle = test_cycle + (cycle - session_start);
   endtask
 
   task automatic run_traffic();
@@ -429,8 +529,10 @@ module gamet_refresh_case #(
         idle(draw(0, 9) == 0 ? draw(50, 1500) : draw(1, 20));
       else if (kind < 97)
         standby();
-      else if (REFRESH && !test_waiting)
+      else if (kind < 99 && REFRESH && !test_waiting)
         pulse_refresh();
+      else if (kind == 99 && !test_waiting)
+        test_session();
     end
   endtask
 
@@ -465,6 +567,7 @@ module gamet_refresh_case #(
     test_bursts   = 0;
     preempts      = 0;
     max_gap       = 0;
+    test_sessions = 0;
     misreads      = 0;
     cells_low     = 0;
     dropped       = 0;
@@ -480,6 +583,10 @@ module gamet_refresh_case #(
     late_refresh  = 0;
     unknown       = 0;
     unexercised   = 0;
+    trim_wrong    = 0;
+    testing       = 1'b0;
+    busy_seen     = 1'b0;
+    session_from  = -1;
     read_head     = 0;
     read_count    = 0;
     watching      = 1'b0;
@@ -498,6 +605,7 @@ module gamet_refresh_case #(
     for (int row = 0; row < 16; row++) begin
       shadow[row]       = '0;
       last_restore[row] = 0;
+      allowance[row]    = 0;
     end
 
     rst_n       = 1'b0;
@@ -510,6 +618,8 @@ module gamet_refresh_case #(
     refresh_en  = REFRESH;
     refresh_row = '0;
     refresh_now = 1'b0;
+    test_mode   = 1'b0;
+    trim_start  = 1'b0;
     repeat (2) @(negedge clk);
     rst_n   = 1'b1;
     started = 1'b1;
@@ -524,7 +634,7 @@ module gamet_refresh_case #(
     // cells and refresh gaps at the last edge
     for (int row = 0; row < 16; row++) begin
       check_row(row, ($realtime - PERIOD_NS / 2.0) * 1.0e-9);
-      if (REFRESH && cycle - last_restore[row] > GAP_LIMIT)
+      if (REFRESH && cycle - last_restore[row] > GAP_LIMIT + allowance[row])
         late_refresh = late_refresh + 1;
     end
 
@@ -534,7 +644,7 @@ module gamet_refresh_case #(
         retention_cycles = $rtoi(array.cell_retention(index, THRESHOLD_V) / (PERIOD_NS * 1.0e-9));
 
     // A case that never met a situation has not tested it.
-    if (standbys == 0 || reads == 0 || writes == 0 || held == 0)
+    if (standbys == 0 || reads == 0 || writes == 0 || held == 0 || test_sessions == 0)
       unexercised = unexercised + 1;
     if (REFRESH && (bursts == 0 || wake_bursts == 0 || test_bursts == 0 || late == 0
                     || preempts == 0))
@@ -545,7 +655,7 @@ module gamet_refresh_case #(
       late_refresh = 0;
     data_lost = misreads + cells_low + writeback;
     protocol  = dropped + stray + broken + replaced + unwoken + early_stby + asleep_access
-                + stalled + test_missed + late_refresh + unknown + unexercised;
+                + stalled + test_missed + late_refresh + unknown + unexercised + trim_wrong;
     if (REFRESH) begin
       failures = data_lost + protocol;
       lost     = 0;
@@ -556,16 +666,18 @@ module gamet_refresh_case #(
 
     $display({"case %s seed %0d refresh %0d: cycles %0d reads %0d writes %0d held %0d",
               " late %0d standbys %0d bursts %0d wake_bursts %0d test_bursts %0d",
-              " preempts %0d max_gap %0d retention %0d misreads %0d cells_low %0d",
-              " writeback %0d dropped %0d stray %0d broken %0d replaced %0d unwoken %0d",
-              " early_stby %0d asleep_access %0d stalled %0d test_missed %0d",
-              " late_refresh %0d unknown %0d unexercised %0d failures %0d lost %0d"},
+              " preempts %0d test_sessions %0d max_gap %0d retention %0d misreads %0d",
+              " cells_low %0d writeback %0d dropped %0d stray %0d broken %0d replaced %0d",
+              " unwoken %0d early_stby %0d asleep_access %0d stalled %0d test_missed %0d",
+              " late_refresh %0d unknown %0d unexercised %0d trim_wrong %0d failures %0d",
+              " lost %0d"},
              case_name(), SEED, REFRESH, cycle, reads, writes, held,
              late, standbys, bursts, wake_bursts, test_bursts,
-             preempts, max_gap, retention_cycles, misreads, cells_low,
-             writeback, dropped, stray, broken, replaced, unwoken,
-             early_stby, asleep_access, stalled, test_missed,
-             late_refresh, unknown, unexercised, failures, lost);
+             preempts, test_sessions, max_gap, retention_cycles, misreads,
+             cells_low, writeback, dropped, stray, broken, replaced,
+             unwoken, early_stby, asleep_access, stalled, test_missed,
+             late_refresh, unknown, unexercised, trim_wrong, failures,
+             lost);
     finished = 1'b1;
   end
 

@@ -27,52 +27,53 @@ def replace_in_case(source, case, old, new):
 def test_clean_bench_has_no_failure():
     failures, lost, results = refresh_rtl.parse_bench(text("bench_clean.out"))
     assert failures == 0
-    assert lost == 3248
+    assert lost == 3230
     assert sorted(results) == sorted(name for name, _, _ in refresh_rtl.CASES)
-    assert results["off_01"]["lost"] == 1746
-    assert results["off_02"]["lost"] == 1502
-    assert results["refresh_03"]["bursts"] == 216
+    assert results["off_01"]["lost"] == 1829
+    assert results["off_02"]["lost"] == 1401
+    assert results["refresh_03"]["bursts"] == 212
 
 
 def test_fault_bench_counts():
     failures, lost, results = refresh_rtl.parse_bench(text("bench_fault.out"))
-    assert failures == 25646
-    assert lost == 3248
-    assert results["refresh_03"]["failures"] == 3820
-    assert results["refresh_03"]["misreads"] == 3356
-    assert results["refresh_03"]["broken"] == 216
+    assert failures == 26792
+    assert lost == 3230
+    assert results["refresh_03"]["failures"] == 3063
+    assert results["refresh_03"]["misreads"] == 2607
+    assert results["refresh_03"]["broken"] == 212
     assert results["off_01"]["failures"] == 0
 
 
 def test_summary_picks_longest_gap_and_shortest_retention():
     _, _, results = refresh_rtl.parse_bench(text("bench_clean.out"))
     totals = refresh_rtl.summary(results)
-    assert totals["max_gap_cycles"] == 6404
-    assert totals["retention_cycles"] == 17015
-    assert totals["bursts"] == 1735
+    assert totals["max_gap_cycles"] == 6431
+    assert totals["retention_cycles"] == 17404
+    assert totals["bursts"] == 1720
+    assert totals["test_sessions"] == 46
 
 
 @pytest.mark.parametrize("first, second", [("6400", "6500"), ("6500", "6400")])
 def test_summary_worst_gap_in_either_order(first, second):
-    source = replace_in_case(text("bench_clean.out"), "refresh_01", "max_gap 6404", f"max_gap {first}")
-    source = replace_in_case(source, "refresh_02", "max_gap 6402", f"max_gap {second}")
+    source = replace_in_case(text("bench_clean.out"), "refresh_02", "max_gap 6404", f"max_gap {first}")
+    source = replace_in_case(source, "refresh_03", "max_gap 6404", f"max_gap {second}")
     _, _, results = refresh_rtl.parse_bench(source)
     assert refresh_rtl.summary(results)["max_gap_cycles"] == 6500
 
 
 @pytest.mark.parametrize("first, second", [("9000", "9500"), ("9500", "9000")])
 def test_summary_worst_retention_in_either_order(first, second):
-    source = replace_in_case(text("bench_clean.out"), "refresh_03", "retention 17015",
+    source = replace_in_case(text("bench_clean.out"), "refresh_03", "retention 17404",
                              f"retention {first}")
-    source = replace_in_case(source, "refresh_05", "retention 17407", f"retention {second}")
+    source = replace_in_case(source, "refresh_05", "retention 17804", f"retention {second}")
     _, _, results = refresh_rtl.parse_bench(source)
     assert refresh_rtl.summary(results)["retention_cycles"] == 9000
 
 
 def test_gap_of_a_case_without_refresh_is_left_out():
-    source = replace_in_case(text("bench_clean.out"), "off_01", "max_gap 48774", "max_gap 99999")
+    source = replace_in_case(text("bench_clean.out"), "off_01", "max_gap 47271", "max_gap 99999")
     _, _, results = refresh_rtl.parse_bench(source)
-    assert refresh_rtl.summary(results)["max_gap_cycles"] == 6404
+    assert refresh_rtl.summary(results)["max_gap_cycles"] == 6431
 
 
 def test_loss_with_refresh_is_a_failure():
@@ -82,12 +83,29 @@ def test_loss_with_refresh_is_a_failure():
     source = source.replace("failures = 0", "failures = 1")
     failures, lost, _ = refresh_rtl.parse_bench(source)
     assert failures == 1
-    assert lost == 3248
+    assert lost == 3230
+
+
+def test_wrong_trim_is_a_failure_with_refresh_off_too():
+    # a trim that went wrong in test mode is a protocol failure on any die
+    source = replace_in_case(text("bench_clean.out"), "off_01", "trim_wrong 0", "trim_wrong 1")
+    source = replace_in_case(source, "off_01", "failures 0 lost 1829", "failures 1 lost 1829")
+    source = source.replace("failures = 0", "failures = 1")
+    failures, lost, results = refresh_rtl.parse_bench(source)
+    assert failures == 1
+    assert lost == 3230
+    assert results["off_01"]["trim_wrong"] == 1
+
+
+def test_wrong_trim_left_out_of_failures_fails():
+    source = replace_in_case(text("bench_clean.out"), "refresh_06", "trim_wrong 0", "trim_wrong 2")
+    with pytest.raises(refresh_rtl.BenchError, match="does not add up"):
+        refresh_rtl.parse_bench(source)
 
 
 def test_loss_booked_as_failure_without_refresh_fails():
-    source = replace_in_case(text("bench_clean.out"), "off_02", "failures 0 lost 1502",
-                             "failures 1502 lost 0")
+    source = replace_in_case(text("bench_clean.out"), "off_02", "failures 0 lost 1401",
+                             "failures 1401 lost 0")
     with pytest.raises(refresh_rtl.BenchError, match="does not add up"):
         refresh_rtl.parse_bench(source)
 
@@ -143,8 +161,8 @@ def test_garbled_total_fails():
 
 
 def test_total_that_disagrees_with_cases_fails():
-    source = text("bench_clean.out").replace("lost_without_refresh = 3248",
-                                             "lost_without_refresh = 3247")
+    source = text("bench_clean.out").replace("lost_without_refresh = 3230",
+                                             "lost_without_refresh = 3229")
     with pytest.raises(refresh_rtl.BenchError, match="differs"):
         refresh_rtl.parse_bench(source)
 
