@@ -721,8 +721,10 @@ access can fall inside a burst.
 
 One row falls due every N = 400 cycles (16 us at 25 MHz), so each row is
 refreshed every 16N = 6,400 cycles. A due burst waits at most for four
-CPU requests (WAIT_LIMIT) and one cycle with READY low, so the time between
-two refreshes of one row never exceeds 16N + W = 6,404 cycles, 256.2 us.
+CPU requests (WAIT_LIMIT) and one cycle with READY low, so outside test
+mode the time between two refreshes of one row never exceeds 16N + W =
+6,404 cycles, 256.2 us, but for a wake-up or a test burst ahead of it. In
+test mode a due burst also waits for the trim, about 35 cycles.
 N comes from the shortest retention of the model over the five process
 corners at the retention row's 1.62 V and 70 C, the worst cell of 1,000
 dies at each, with k = T_ret / 256.2 us at least 2.
@@ -859,16 +861,24 @@ The refresh_rtl bench runs gamet_ctrl in Icarus against the model's array
 at sf, 1.62 V and 70 C, with each cell's own leakage and written level
 drawn per die. Each of 8 fixed-seed dies runs 80,000 cycles (12.5
 refresh periods of the whole array) of seeded random CPU traffic with
-reads, writes, idle runs and standby periods. It counts as a failure every
+reads, writes, idle runs, standby periods, refresh_now pulses (half of
+them followed by back-to-back reads, so that the burst must take the
+macro from a busy CPU) and test-mode sessions. A session writes the
+checkerboard to row 0 and takes test mode either right after that write
+or a few cycles after a refresh_now pulse, while the burst is in progress,
+pulses trim_start before the trim logic has the pins, waits for the trim,
+leaves test mode and reads at once. It counts as a failure every
 read that returns other than the data last written, every cell whose SN
 falls below its read threshold, every CPU request lost or done twice,
 every CPU DOUT that a burst replaced, every burst that starts in standby
 without its wake-up time, every access in standby, every STBY rise in
 the cycle of an access, and every row not written back within 16N + W
 cycles of its last refresh, plus the 16 cycles that a wake-up or a test
-burst ahead of it may take. Two more dies run the same traffic with
-refresh_en low. The reset test counts every
-output of gamet_ctrl that is unknown after reset.
+burst ahead of it may take and the cycles of any test session it met,
+every trim that does not end with code 8, h0 = 15, l1 = 0 and fail low,
+and every cycle in which READY is high while the trim logic is busy. Two
+more dies run the same traffic with refresh_en low. The reset test counts
+every output of gamet_ctrl that is unknown after reset.
 
 The refresh bench runs the macro on transistors at ff and at sf with
 1.62 V and 70 C, with gamet_ctrl and a scripted CPU in Icarus through
@@ -894,16 +904,19 @@ leaves standby.
      - 0
      - refresh_reset
    * - refresh_rtl with refresh_en low: cells and reads lost, 2 dies
-     - 3231
+     - 3230
      - refresh_can_fail
    * - refresh_rtl: bursts, of them from standby and from refresh_now
-     - 1735, 839, 143
+     - 1720, 826, 128
      -
-   * - refresh_rtl: CPU reads, writes and standby periods
-     - 27879, 696, 667
+   * - refresh_rtl: bursts that took the macro from a busy CPU
+     - 106
+     -
+   * - refresh_rtl: CPU reads, writes, standby periods, test sessions
+     - 29520, 757, 694, 46
      -
    * - refresh_rtl: longest time between two refreshes of a row (cycles)
-     - 6404
+     - 6431, test sessions included
      -
    * - refresh at ff and sf: wrong bits of row 5
      - 0, 0
@@ -1024,10 +1037,15 @@ with all 2564 pins annotated).
 
 The flow's own LVS and a KLayout DRC of its GDS were not run.
 
-All figures of this section but those of section 11.1 are from the CI run
-of commit 55744d5: the refresh_rtl and refresh_flow benches, the refresh
-bench at ff and sf with 1.62 V and 70 C, and the refresh_stby bench at
-every corner at the corner's own supply and temperature. The refresh and
+The refresh_rtl figures are from a ``signoff sim`` run of the bench on
+commit 0af809b (54.6 CPU-seconds), whose Icarus runs are fixed-seed. With
+its planted faults applied by hand to a copy, the bench counted 26,792
+failures for a write-back to the next row and 27 for pins handed to the
+trim logic before the burst ends. The other figures of this section but
+those of section 11.1 are from the CI run of commit 55744d5: the
+refresh_flow bench, the refresh bench at ff and sf with 1.62 V and 70 C,
+and the refresh_stby bench at every corner at the corner's own supply and
+temperature. The refresh and
 refresh_stby benches simulate the macro on transistors from the
 schematic, with the drawn column extracted in column 4g of every group,
 and gamet_ctrl in Icarus through d_cosim.

@@ -1935,6 +1935,30 @@ The prescaler's four flip-flops (6.3 uW) and the three root buffers (8.7 uW)
 are what remains. At 1.95 V the 24.3 uW are about 12.5 uA, well over the
 5 uA of the standby row on their own.
 
+11.5 Test-mode hand-over without a bench case
+---------------------------------------------
+
+The refresh bench held test_mode low, so the hand-over of the macro's pins
+to the trim logic was never run, although a burst that test mode meets
+must end before the trim takes the pins. A copy of gamet_ctrl that gave
+the pins to the trim logic as soon as test mode rose passed the bench with
+no failure. The bench now runs test-mode sessions on every die: one takes
+test mode right after a CPU write, the other a few cycles after a
+refresh_now pulse, while its burst is in progress. Each pulses trim_start
+before the trim logic has the pins, checks the trim's result (code 8,
+h0 = 15, l1 = 0, fail low) and READY low while the trim is busy, and reads
+right after test mode ends. The same copy then failed 27 times (bursts cut
+off), and it is a planted fault of the sign-off configuration.
+
+The first run of the new sessions counted one late refresh on one die: a
+row that had waited for a session was written back in the burst that
+followed it, before the session's own read was taken, where the bench
+added the session's cycles to the rows' limits. The bench now adds them
+to every row that was not restored since the session began, from the
+start of the session. A die whose new traffic met no busy CPU with a row
+due counted as unexercised, so half the refresh_now pulses are now
+followed by a run of back-to-back reads.
+
 12. Refresh sequencer on transistors
 ====================================
 

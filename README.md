@@ -55,7 +55,9 @@ Signoff's own table prints "met on the schematic" for the rows of the
 macro's configuration, which is of kind models. The model rows come from
 the real-number model, whose parameters the model bench takes from block
 runs at the same corner. The logic rows come from Icarus and from the
-stock OpenROAD flow.
+stock OpenROAD flow. The refresh_rtl bench gained test-mode sessions after
+that run, and its rows are also given from a ``signoff sim`` run of the
+bench on commit 0af809b (datasheet, section 11.5).
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +74,7 @@ stock OpenROAD flow.
 | trim_routed, DRC violations | 0 | 0 | | | | | trim_flow, routed sky130hd |
 | trim_slack_slow, 5% derate (ns) | at least 0 | 0.835 | | | | | trim_flow, ss_100C_1v60 |
 | trim_slack_fast, 5% derate (ns) | at least 0 | 0.124 | | | | | trim_flow, ff_n40C_1v95 |
-| refresh_bench, failures | 0 | 0 | | | | | refresh_rtl bench, control top on the model's array at sf |
+| refresh_bench, failures | 0 | 0 | | | | | refresh_rtl bench, control top on the model's array at sf (and in the run of commit 0af809b, with test-mode sessions) |
 | refresh_reset, unknown outputs | 0 | 0 | | | | | refresh_rtl bench, Icarus |
 | refresh_routed, DRC violations | 0 | 0 | | | | | refresh_flow, routed sky130hd |
 | refresh_slack_slow, 5% derate (ns) | at least 0 | 0.642 | | | | | refresh_flow, ss_100C_1v60 |
@@ -115,7 +117,7 @@ The project's own rows, from the same run, are below.
 | vpp_startup (ns) | at most 80 | 48.0 | 77.2 | 39.9 | 58.3 | 58.2 | vpp bench, schematic |
 | vpp_after_write, VPP below VDD after a write (mV) | at most 200 | 88.0 | 73.4 | 168.9 | 78.5 | 75.1 | vpp bench, schematic |
 | vpp_wake (ns) | at most 80 | 35.0 | 45.2 | 40.4 | 51.6 | 37.0 | vpp bench, schematic |
-| refresh_can_fail, cells and reads lost with refresh off | at least 1 | 3231 | | | | | refresh_rtl bench, control top on the model's array at sf |
+| refresh_can_fail, cells and reads lost with refresh off | at least 1 | 3230 | | | | | refresh_rtl bench, control top on the model's array at sf, run of commit 0af809b |
 | input_setup, worst input (ns) | at most 1.0 | | 0.422 | 0.234 | | | input timing bench, schematic |
 | input_hold, worst input (ns) | at most 0.5 | | 0.234 | 0.125 | | | input timing bench, schematic |
 | clk_to_dout, worst die (ns) | at most 12 | | 9.63 | 4.79 | | | read bench, extracted column |
@@ -227,7 +229,7 @@ CI run with all eight cores busy.
 | retention at ff and at sf | 240 and 226 CPU-seconds |
 | trim_flow | 101 CPU-seconds, 84 s of wall time |
 | refresh_flow | 166 CPU-seconds, 136 s of wall time |
-| refresh_rtl | 53 CPU-seconds |
+| refresh_rtl | 53 CPU-seconds (55 in a run of commit 0af809b, with test-mode sessions) |
 | energy, standby | 115 and 93 CPU-seconds |
 
 The whole CI run took 36.5 minutes (2188 s) on 8 cores, with nothing else
