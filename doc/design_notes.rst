@@ -268,6 +268,19 @@ drawn column's configuration beside them on two cores (its spec check
 commit 0e29f8d, but for vpp_startup and vpp_wake, which moved by at most
 1.7 ps.
 
+The CI run of commit 0ff6f98, which added the refresh bench's test-mode
+sessions and a fifth planted fault (note 11.5), took 41.3 minutes
+(2478 s), over the 40 minutes. Its spec check took 2206 s: the benches
+printed 15,899 CPU-seconds against 14,661 in the run of commit 55744d5 on
+the same circuits (read 6824 against 6142, refresh_stby 2004 against
+1764), so the machine ran about 8% slower. Its fault check took 267 s
+against 131 s. signoff ran each of the five faults with one core (``-j
+1``) where it had given each of four faults two, and the sense-amplifier
+fault reruns the offset bench's 150 samples, which took 267 s on one core.
+The CI time is not within its limit on that commit. The next cuts to
+measure are the fifth fault's place in the fault check and the offset
+bench's cost, which sets the fault check's length.
+
 2. Reference
 ============
 

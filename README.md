@@ -232,12 +232,18 @@ CI run with all eight cores busy.
 | refresh_rtl | 53 CPU-seconds (55 in a run of commit 0af809b, with test-mode sessions) |
 | energy, standby | 115 and 93 CPU-seconds |
 
-The whole CI run took 36.5 minutes (2188 s) on 8 cores, with nothing else
-running, inside the 40 minutes that it must keep: signoff's spec check of
-the macro took 2052 s and its fault check 131 s, with the drawn column's
-configuration on two cores beside them. The CI run of commit 0e29f8d, the
-first with the refresh benches, took 43.5 minutes before the rows were
-reordered and the vpp bench moved to KLU (design notes, note 1.12).
+The whole CI run of commit 55744d5 took 36.5 minutes (2188 s) on 8 cores,
+with nothing else running: signoff's spec check of the macro took 2052 s
+and its fault check 131 s, with the drawn column's configuration on two
+cores beside them. The CI run of commit 0ff6f98, with the refresh bench's
+test-mode sessions and their planted fault, took 41.3 minutes (2478 s),
+over the 40 minutes that it must keep: its spec check took 2206 s, with
+the benches' CPU times 8% above those of the run before on the same
+circuits, and its fault check 267 s, because signoff ran the five planted
+faults on one core each instead of four on two, and the offset fault's
+150 samples then took 267 s alone (design notes, note 1.12). The CI run
+of commit 0e29f8d, the first with the refresh benches, took 43.5 minutes
+before the rows were reordered and the vpp bench moved to KLU.
 
 ## 3. Blocks
 
