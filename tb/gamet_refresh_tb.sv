@@ -445,10 +445,8 @@ module gamet_refresh_case #(
       request(1'b0, draw(0, 15), draw(0, 3), 16'd0);
   endtask
 
-  // Half the pulses are followed by a run of back-to-back reads, so that the
-  // burst that falls due must take the macro from a busy CPU.
-  task automatic pulse_refresh();
-    integer count;
+  // one refresh_now pulse on a random row, whose burst is then awaited
+  task automatic pulse_now();
     refresh_row = 4'(draw(0, 15));
     refresh_now = 1'b1;
     @(negedge clk);
@@ -456,6 +454,13 @@ module gamet_refresh_case #(
     test_waiting = 1'b1;
     test_row_due = refresh_row;
     test_cycle   = cycle;
+  endtask
+
+  // Half the pulses are followed by a run of back-to-back reads, so that the
+  // burst that falls due must take the macro from a busy CPU.
+  task automatic pulse_refresh();
+    integer count;
+    pulse_now();
     if (draw(0, 1) == 1) begin
       count = draw(8, 20);
       for (int index = 0; index < count; index++)
@@ -471,23 +476,15 @@ module gamet_refresh_case #(
   // h0 = 15 and l1 = 0.
   task automatic test_session();
     integer waited;
-    integer session_start;
     test_sessions = test_sessions + 1;
     request(1'b1, 0, 0, 16'hAAAA);
     if (REFRESH && !test_waiting && draw(0, 1) == 1) begin
-      refresh_row = 4'(draw(0, 15));
-      refresh_now = 1'b1;
-      @(negedge clk);
-      refresh_now  = 1'b0;
-      test_waiting = 1'b1;
-      test_row_due = refresh_row;
-      test_cycle   = cycle;
+      pulse_now();
       repeat (draw(2, 5)) @(negedge clk);
     end
     testing       = 1'b1;
     test_mode     = 1'b1;
     trim_start    = 1'b1;
-    session_start = cycle;
     session_from  = cycle;
     @(negedge clk);
     trim_start = 1'b0;
@@ -510,11 +507,11 @@ module gamet_refresh_case #(
     // every row not restored since the session began, and a test burst
     // still waiting, may wait for the whole session and the hand-back
     for (int row = 0; row < 16; row++)
-      if (last_restore[row] < session_start)
-        allowance[row] = allowance[row] + (cycle - session_start);
-    session_from = -1;
+      if (last_restore[row] < session_from)
+        allowance[row] = allowance[row] + (cycle - session_from);
     if (test_waiting)
-      test_cycle = test_cycle + (cycle - session_start);
+      test_cycle = test_cycle + (cycle - session_from);
+    session_from = -1;
   endtask
 
   task automatic run_traffic();
