@@ -109,13 +109,14 @@ The macro's pins are listed below. Inputs are CMOS levels of VDD.
 4.1 Read and write
 ------------------
 
-A, CS, WE, RE, STBY and DIN are taken at the rising edge of CLK and hold for
-the whole cycle, so they may change again 0.5 ns after that edge. In a read
-the bit lines are released when CLK rises, the addressed read word line
-rises, and the sense amplifiers fire after a replica delay. DOUT holds its
-value from the sense until the next read. In a write the selected WWL rises
-to VPP and the 16 write drivers put DIN on the write bit lines. WWL falls
-when CLK falls, and the write bit lines return to 0 V after it.
+A, CS, WE, RE and DIN are taken at the rising edge of CLK and hold for the
+whole cycle, so they may change again 0.5 ns after that edge. STBY has its
+own timing, given in section 4.3. In a read the bit lines are released when
+CLK rises, the addressed read word line rises, and the sense amplifiers fire
+after a replica delay. DOUT holds its value from the sense until the next
+read. In a write the selected WWL rises to VPP and the 16 write drivers put
+DIN on the write bit lines. WWL falls when CLK falls, and the write bit
+lines return to 0 V after it.
 
 4.2 Reference and trim code
 ---------------------------
@@ -128,9 +129,12 @@ second rising edge after TRIM changes.
 4.3 Standby
 -----------
 
-STBY is taken at the clock like every other input. A read or write in the
-cycle in which STBY rises completes. The macro enters standby when CLK
-falls in that cycle, the reference turns off and VPP returns to VDD. The
+STBY acts when CLK falls after it rises, because its latch is open while
+CLK is low. A read or write completes when STBY rises after the rising
+edge that takes it, and the macro enters standby when CLK falls in that
+cycle. A read or write taken at a rising edge at which STBY is already
+high is not done: a read leaves DOUT unchanged and a write leaves the row
+unwritten. In standby the reference is off and VPP returns to VDD. The
 decoder's clock is held in standby, so CLK may keep running. CLK may also
 stop, and it must stop low: with CLK low the STBY latch is transparent and
 STBY acts when it changes, while CLK stopped high holds the macro in its
@@ -388,7 +392,8 @@ columns as schematics with estimated wire loads.
      - 
      - 
      - extracted
-   * - Read energy per 40 ns cycle (pJ)
+   * - Read energy per 40 ns cycle, checkerboard row, same word every
+       cycle (pJ)
      - at most 6
      - 5.84
      - 
@@ -412,7 +417,7 @@ columns as schematics with estimated wire loads.
      - 1.11
      - 0.70
      - model and extracted
-   * - Write and read as STBY rises, errors of 4
+   * - Write and read with STBY rising after their edge, errors of 4 reads
      - 0
      - 0
      - 0
@@ -491,8 +496,13 @@ per volt of leakage at the storage node (design notes, note 9.1), so its
 decay errs on the safe side.
 
 Read energy is the integral of the supply current over one 40 ns read
-cycle of a checkerboard row at tt, reference included, from the energy
-bench. Its share of each supply pin is given below.
+cycle of a checkerboard row at tt, with the same word read in every cycle,
+reference included, from the energy bench. Each stored 1 of the row
+discharges its read bit line and a new address adds the decoder's
+switching, so a row with more 1s than a checkerboard, or a checkerboard
+row read at a new address in every cycle, takes more than the
+specification's 6 pJ. The energy bench runs neither of these cases. The
+share of each supply pin in its cycle is given below.
 
 .. list-table::
    :header-rows: 1

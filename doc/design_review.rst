@@ -432,4 +432,9 @@ named below ran in the CI run of commit 55744d5.
        capacitor grew to 730 fF. VPP now stays within 73 to 169 mV of VDD
        after a write.
      - vpp_after_write row (vpp bench, every corner); design note 4.12
-
+   * - R35
+     - The documents called an access taken with STBY high done, and named
+       no data or address for the read energy.
+     - medium
+     - They say when STBY acts and name the energy's condition.
+     - stby_entry and read_energy rows, documented cases only

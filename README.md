@@ -104,7 +104,7 @@ The project's own rows, from the same run, are below.
 
 | Row | Limit | tt | ss | ff | sf | fs | Source |
 |---|---|---|---|---|---|---|---|
-| stby_entry, errors of 4 reads | 0 | 0 | 0 | 0 | 0 | 0 | stby_entry bench, extracted column |
+| stby_entry, write and read with STBY rising after their edge (errors of 4 reads) | 0 | 0 | 0 | 0 | 0 | 0 | stby_entry bench, extracted column |
 | retention_sf, errors at 10 and 100 us | 0 | | | | 0 (1.62 V, 70 C) | | retention bench |
 | model_retention, worst cell of 1,000 dies (us) | at least 100 | | | 922.9 (1.62 V, 70 C) | | | model bench, model |
 | sense_range, slowest decision over codes 0 to 15 and both data (ns) | at most 4 | 0.55 | 0.81 | 0.41 | 0.72 | 0.67 | sense_range bench, schematic |
@@ -174,7 +174,13 @@ so a write in the cycle that clears STBY runs unboosted at every corner but
 ff and never meets the bandgap's start-up overshoot. Reads and writes must
 still wait for the wake-up time of two cycles.
 
-The read energy of 5.84 pJ at tt divides into the decoder (1.29 pJ), the
+Read energy is the integral of the supply current over one 40 ns read
+cycle of a checkerboard row at tt, with the same word read in every cycle,
+reference included. Each stored 1 of the row discharges its read bit line
+and a new address adds the decoder's switching, so a row with more 1s than
+a checkerboard, or a checkerboard row read at a new address in every
+cycle, takes more than the specification's 6 pJ. The energy bench runs
+neither of these cases. Its 5.84 pJ divides into the decoder (1.29 pJ), the
 reference (1.05 pJ), the write drivers (0.02 pJ), the VPP generator
 (0.36 pJ) and the columns with their sense amplifiers (3.13 pJ), from the
 supply pins of the same transient.
@@ -264,15 +270,17 @@ netlists in macro/. The table lists the leaf blocks and their ports.
 | gamet_input_flop | D CLK Q VDD VSS | rising-edge input register |
 | gamet_clock_gate | CLK EN GCLK VDD VSS | clock of the 16 DIN registers, WE held in a latch open while CLK is low |
 
-A, CS, WE, RE and STBY are registered in the row decoder and DIN in each
-write driver at the rising edge of CLK, so the inputs may change 0.5 ns after
-that edge and the access holds for the whole cycle. STBY acts at the clock
-in both directions, so a read or write in the cycle in which STBY rises
-completes, and the macro enters standby when CLK falls. The decoder's clock
-is held in standby, so CLK may run or stop there. It must stop low, because
-CLK stopped high holds STBY out until it falls. The first access after
-standby may come at the second rising edge after the edge that takes STBY
-low.
+A, CS, WE and RE are registered in the row decoder and DIN in each write
+driver at the rising edge of CLK, so these inputs may change 0.5 ns after
+that edge and the access holds for the whole cycle. STBY acts when CLK falls
+after it rises, because its latch is open while CLK is low. A read or write
+completes when STBY rises after the rising edge that takes it, and the macro
+enters standby when CLK falls in that cycle. A read or write taken at a
+rising edge at which STBY is already high is not done: a read leaves DOUT
+unchanged and a write leaves the row unwritten. The decoder's clock is held
+in standby, so CLK may run or stop there. It must stop low, because CLK
+stopped high holds STBY out until it falls. The first access after standby
+may come at the second rising edge after the edge that takes STBY low.
 
 The macro gamet_macro has one supply pin for each periphery block (VDD_DEC,
 VDD_VPP, VDD_WRITE, VDD_REF) beside VDD, which feeds the columns. They are
